@@ -1,0 +1,49 @@
+# ============================================================================
+# Makefile                         shelfbiquad set-up, demo and tests
+# ============================================================================
+PYTHON  ?= python3
+CONFIG  := signoff/shelfbiquad.toml
+SIM     := signoff sim $(CONFIG)
+
+.PHONY: all setup demo test unit logic-bench signoff typical-code plots clean
+
+all: test
+
+# ---- set-up -----------------------------------------------------------------
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@for tool in ngspice iverilog signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	touch $@
+
+# ---- demo -------------------------------------------------------------------
+
+demo: setup
+	$(SIM) cal --corner tt
+	$(PYTHON) scripts/plot_cal.py build/signoff/shelfbiquad.sim.cal/spec/cal/tt docs/cal_tt.png
+
+# ---- tests ------------------------------------------------------------------
+
+test: setup unit logic-bench signoff
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+logic-bench: setup
+	bash benches/logic.sh
+
+signoff: setup
+	signoff run $(CONFIG)
+
+# ---- generated constants ----------------------------------------------------
+
+typical-code: setup
+	$(SIM) cal --corner tt
+	$(PYTHON) scripts/typical_code.py build/signoff/shelfbiquad.sim.cal/spec/cal/tt benches/typical_code.inc
+
+clean:
+	rm -rf build

@@ -1,0 +1,229 @@
+#!/usr/bin/env python3
+# ============================================================================
+# benches/cal.py                   whole-circuit calibration bench
+# ============================================================================
+"""Calibrates sbq_top from a supply ramp, then measures the released filter at the held code.
+
+Run by signoff as a command bench: the models and leaf cells come from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, the work is done in $SIGNOFF_DIR. The second deck instantiates sbq_analog,
+the first instance of sbq_top, ahead of everything else, so both decks draw the same mismatch
+for the analog devices; each prints one device's threshold to show it.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sbq import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+LEVELS = ["sbq_conveyor", "sbq_biquad", "sbq_comparator", "sbq_digital", "sbq_analog", "sbq_top"]
+
+F_REF = 20e3
+PERIOD = 1 / F_REF
+IN_AMPLITUDE = 15e-3
+RAMP = 20e-6
+RESET_RELEASE = 40e-6
+FIRST_RISE = 3 * PERIOD
+CYCLES_SIMULATED = 36
+IDD_SETTLE = 250e-6
+IDD_WINDOW = 100e-6
+
+# Threshold shift drawn for this device, printed by both decks to show one mismatch draw
+PROBE = "xbq.xcc1.x3.xm1.nsg13_lv_nmos"
+
+
+def typical_code():
+    text = (ROOT / "benches" / "typical_code.inc").read_text()
+    match = re.search(r"^\.param\s+typical_code\s*=\s*(\d+)", text, re.M)
+    if not match:
+        raise RuntimeError("benches/typical_code.inc holds no typical_code")
+    return int(match.group(1))
+
+
+def spiceinit(folder):
+    kit = KIT / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi '{kit / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def head(title):
+    includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+                f".include {STDCELLS}"]
+    includes += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in LEVELS]
+    return "\n".join([title, *includes, ".option method=gear reltol=1e-4", ""])
+
+
+def supplies(vdd):
+    return f"""
+* supplies and reference
+vdd    vdd_s 0 pwl(0 0 {RAMP} {vdd})
+rvdd   vdd_s vdd 1
+vss    vss 0 0
+iref   iref 0 100n
+cout   out vss 50f
+"""
+
+
+def clock_and_input(vdd):
+    # CLK is high while the sine is positive: edges at its zero crossings
+    edge = 20e-9
+    return f"""
+* 20 kHz sine through 10 kohm, phase-locked to CLK
+vin    in_s 0 dc {{vdd/2}} sin({{vdd/2}} {IN_AMPLITUDE} {F_REF} {FIRST_RISE} 0)
+rin    in_s in 10k
+vclk   clk_s 0 pulse(0 {vdd} {FIRST_RISE - edge / 2} {edge} {edge} {PERIOD / 2 - edge} {PERIOD})
+rclk   clk_s clk 1k
+"""
+
+
+def tran_deck(vdd):
+    stop = FIRST_RISE + CYCLES_SIMULATED * PERIOD
+    return head("shelfbiquad calibration from a supply ramp") + supplies(vdd) + clock_and_input(vdd) + f"""
+* power-on reset and enable, LP selected
+vrst   rst_s 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 1e-6} {vdd})
+rrst   rst_s rst_n 1k
+ven    en_s 0 pwl(0 0 {RAMP} {vdd})
+ren    en_s en 1k
+vm0    mode0 0 {vdd}
+vm1    mode1 0 0
+vm2    mode2 0 0
+
+xdut   in out iref clk rst_n en mode0 mode1 mode2 done code0 code1 code2 code3 code4 code5 vdd vss sbq_top
+
+.control
+save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(out) v(clk) i(vdd)
+tran 0.2u {stop} uic
+meas tran t_done when v(done)={vdd / 2} rise=1
+let code = 0
+let bit = 0
+foreach pin code0 code1 code2 code3 code4 code5
+  let level = v($pin)[length(v($pin)) - 1]
+  if level > {vdd / 2}
+    let code = code + 2^bit
+  end
+  let bit = bit + 1
+end
+echo "held_code = $&code"
+wrdata cal_tran.dat v(out) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+echo "done_at = $&t_done"
+print @n.xdut.xana.{PROBE}[delvto]
+.endc
+.end
+"""
+
+
+def analog_deck(vdd, code, mode_bits):
+    bits = [(code >> k) & 1 for k in range(6)]
+    sources = "\n".join(f"vc{k}    c{k}_s 0 {vdd * bit}\nxbc{k}   code{k} c{k}_s vdd vss sg13g2_buf_1"
+                        for k, bit in enumerate(bits))
+    return head("shelfbiquad released filter at the held code") + supplies(vdd) + clock_and_input(vdd) + f"""
+* held code with its half LSB, comparator off, mode from the bench
+xdut   in out iref clk code0 code1 code2 code3 code4 code5 half en_b1a en_b2b en_b3a cmp_en dec vdd vss sbq_analog
+
+{sources}
+vhalf  half_s 0 {vdd}
+xbh    half half_s vdd vss sg13g2_buf_1
+vcmp   cmp_s 0 0
+xbcmp  cmp_en cmp_s vdd vss sg13g2_buf_1
+vb1a   b1a_s 0 {vdd * mode_bits[0]}
+xbb1a  en_b1a b1a_s vdd vss sg13g2_buf_1
+vb2b   b2b_s 0 {vdd * mode_bits[1]}
+xbb2b  en_b2b b2b_s vdd vss sg13g2_buf_1
+vb3a   b3a_s 0 {vdd * mode_bits[2]}
+xbb3a  en_b3a b3a_s vdd vss sg13g2_buf_1
+
+.control
+save v(out) i(vdd)
+tran 0.5u {IDD_SETTLE + IDD_WINDOW}
+meas tran idd avg i(vdd) from={IDD_SETTLE} to={IDD_SETTLE + IDD_WINDOW}
+echo "idd_a = $&idd"
+print @n.xdut.{PROBE}[delvto]
+alter vin ac=1
+ac dec 100 1k 500k
+wrdata ac.dat re(v(out)) im(v(out))
+.endc
+.end
+"""
+
+
+def ngspice(folder, name, text):
+    (folder / name).write_text(text)
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=3600)
+    log = result.stdout + result.stderr
+    (folder / (name + ".log")).write_text(log)
+    if result.returncode != 0 or re.search(r"^(Error|.*fatal)", log, re.M | re.I):
+        raise RuntimeError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
+    return log
+
+
+def value(log, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    if not match:
+        raise RuntimeError(f"the run printed no {name}")
+    return float(match.group(1))
+
+
+def threshold(log):
+    match = re.search(r"\[delvto\]\s*=\s*(\S+)", log)
+    if not match:
+        raise RuntimeError("the run printed no threshold of the probe device")
+    return float(match.group(1))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    spiceinit(folder)
+    subprocess.run(["iverilog", "-g2012", "-s", "sbq_cal_cosim", "-o", str(folder / "sbq_cal.vvp"),
+                    str(ROOT / "rtl" / "sbq_cal_cosim.sv"), str(ROOT / "rtl" / "sbq_cal.sv")], check=True)
+
+    log = ngspice(folder, "cal_tran.sp", tran_deck(vdd))
+    code = int(value(log, "held_code"))
+    done_at = value(log, "done_at")
+    vth_tran = threshold(log)
+    enabled_at = RESET_RELEASE
+    cycles = (done_at - enabled_at) / PERIOD
+
+    responses, idd = {}, {}
+    vth_ac = None
+    for mode, bits in measure.MODES.items():
+        sub = folder / mode
+        sub.mkdir(exist_ok=True)
+        spiceinit(sub)
+        log = ngspice(sub, "cal_ac.sp", analog_deck(vdd, code, bits))
+        idd[mode] = value(log, "idd_a") * -1e6
+        vth_ac = threshold(log)
+        responses[mode] = measure.read_ac(sub / "ac.dat")
+
+    fp, qp = measure.lowpass_pole(*responses["lp"])
+    errors = {mode: measure.mode_error_db(mode, *responses[mode], fp, qp) for mode in measure.MODES}
+    _, worst_error = measure.worst(errors)
+    _, idd_worst = measure.worst(idd)
+
+    print(f"code = {code}")
+    print(f"code_drift = {code - typical_code()}")
+    print(f"cycles = {cycles:.3f}")
+    print(f"fp_khz = {fp / 1e3:.5g}")
+    print(f"qp = {qp:.4g}")
+    print(f"mode_err_db = {worst_error:.4g}")
+    for mode in measure.MODES:
+        print(f"mode_err_{mode}_db = {errors[mode]:.4g}")
+        print(f"idd_{mode}_ua = {idd[mode]:.4g}")
+    print(f"idd_ua = {idd_worst:.4g}")
+    print(f"dvth_tran_mv = {vth_tran * 1e3:.6g}")
+    print(f"dvth_ac_mv = {vth_ac * 1e3:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,142 @@
+* ==========================================================================
+* comparator.sp                  sbq_comparator residual offset, sign, gain
+* ==========================================================================
+.include cells/sbq_ota.spice
+.include cells/sbq_latch.spice
+.include cells/sbq_comparator.spice
+
+.param amp = 15m
+.param fclk = 20k
+* OUT change between t1 and t2 is -2 amp sin(phi)
+.param d0 = 0
+.param dp = {asin(-0.21m/(2*amp))}
+.param dn = {asin(0.21m/(2*amp))}
+.param dp2 = {asin(-2m/(2*amp))}
+.param dn2 = {asin(2m/(2*amp))}
+
+* ---- supplies ---------------------------------------------------------------
+vdd   vdd   0    {vdd}
+vddc  vddc  0    {vdd}
+vcms  vcms  0    {vdd/2}
+rcm   vcms  vcm  10k
+xcdcm vcm   0    cap_cmim w=25u l=25u
+
+* ---- PB: 100 nA out of a four-unit diode bank -----------------------------------
+xpr1  pb    pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpr2  pb    pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpr3  pb    pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpr4  pb    pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+iref  pbs   0    100n
+rref  pb    pbs  10k
+
+* ---- filter output: 20 kHz, 15 mV peak, phase set per cycle ------------------------
+* The phase steps while auto-zero is closed, 16 us into each cycle.
+vphi  phi   0    pwl(0 {d0} 216u {d0} 217u {dp} 266u {dp} 267u {dn} 316u {dn} 317u {dn}
++                    366u {dn} 367u {dp} 416u {dp} 417u {dp2} 466u {dp2} 467u {dn2}
++                    516u {dn2} 517u {d0})
+bsrc  src   0    v = {vdd/2} - amp*sin(2*pi*fclk*time + v(phi))
+* source impedance: R_out as drawn in the filter, and the 50 fF load
+xrsrc src   in   0    rhigh w=0.5u l=306u
+xcld  in    0    cap_cmim w=5.77u l=5.77u
+
+* ---- clock and enable --------------------------------------------------------------
+vclk  clks  0    pulse(0 {vdd} 0 20n 20n 24.98u 50u)
+rclk  clks  clk  1k
+ven   ens   0    pwl(0 0 5u 0 5.02u {vdd} 570u {vdd} 570.02u 0)
+ren   ens   en   1k
+
+xdut  in vcm clk en dec pb vddc 0 sbq_comparator
+xcdec dec   0    cparasitic c=5f
+
+* ---- CMFB loop opened at the sink gates, preamp in auto-zero -------------------------
+xbt1  bt1   pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbt2  bt2   pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbt3  bt3   pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbt4  bt4   pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbt5  bt5   pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbt6  bt6   pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbt7  bt7   pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbt8  bt8   pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vbt1  bt1   bnb  0
+vbt2  bt2   bnb  0
+vbt3  bt3   bnb  0
+vbt4  bt4   bnb  0
+vbt5  bt5   bnb  0
+vbt6  bt6   bnb  0
+vbt7  bt7   bnb  0
+vbt8  bt8   bnb  0
+xbnb  bnb   bnb  bnbs 0    sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbnbs bnbs  vdd  0    0    sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbpre bgp   bgn  bop  bon  bnb vdd 0 vdd 0 sbq_ota
+xbcm  bop   bon  vcm  bvc  bvg pb vdd 0 vdd 0 sbq_comparator_cmfb
+xblat bop   bon  0    blp  bln vdd 0 sbq_latch
+raz1  bgp   bon  2k
+raz2  bgn   bop  2k
+xbcp  bgp   vcm  cap_cmim w=4u l=4u
+xbcn  bgn   vcm  cap_cmim w=4u l=4u
+lbrk  bvc   bvg  1g
+cinj  bvg   inj  1
+vinj  inj   0    dc 0 ac 1
+
+.control
+set num_threads=1
+
+* ---- CMFB loop gain ----
+ac dec 20 1k 1g
+let tloop = -v(bvc)/v(bvg)
+let tdb   = db(tloop)
+let tph   = 180/pi*cph(tloop)
+meas ac fc  when tdb=0 fall=1
+meas ac phc find tph at=fc
+let cmfb_pm_deg = 180 + phc
+echo "cmfb_pm_deg = $&cmfb_pm_deg"
+
+* ---- decisions ----
+tran 20n 800u
+let vod = v(xdut.outp) - v(xdut.outn)
+* cycle k: t1 at 25u + 50u k, t2 at 50u + 50u k, DEC read before the next t1
+meas tran ts3 when v(xdut.strobe)=0.6 rise=5
+meas tran ts4 when v(xdut.strobe)=0.6 rise=6
+meas tran ts5 when v(xdut.strobe)=0.6 rise=7
+meas tran ts6 when v(xdut.strobe)=0.6 rise=8
+meas tran ts7 when v(xdut.strobe)=0.6 rise=9
+let tb3 = ts3 - 50n
+let tb4 = ts4 - 50n
+let tb5 = ts5 - 50n
+let tb6 = ts6 - 50n
+let tb7 = ts7 - 50n
+meas tran v3 find vod at=$&tb3
+meas tran v4 find vod at=$&tb4
+meas tran v5 find vod at=$&tb5
+meas tran v6 find vod at=$&tb6
+meas tran v7 find vod at=$&tb7
+meas tran dec4 find v(dec) at=274u
+meas tran dec5 find v(dec) at=324u
+meas tran dec6 find v(dec) at=374u
+meas tran dec7 find v(dec) at=424u
+meas tran dec8 find v(dec) at=474u
+meas tran dec9 find v(dec) at=524u
+meas tran cm3 find v(xdut.outp) at=$&tb3
+meas tran iavg_cal avg i(vddc) from=225u to=425u
+meas tran iavg_off avg i(vddc) from=650u to=800u
+
+let gain = (v4 + v7 - v5 - v6)/(4*0.21m)
+let preamp_gain_db = db(gain)
+let resid_offset_mv = abs(v3/gain)*1e3
+let sign_ok = 0
+if (dec4 > 0.6) & (dec5 < 0.6) & (dec6 < 0.6) & (dec7 > 0.6)
+  let sign_ok = 1
+end
+let idd_cal_ua = -iavg_cal*1e6
+let idd_off_na = -iavg_off*1e9
+let strobe_us = (ts3 - 200u)*1e6
+let cm_err_mv = (cm3 - v(vcm)[0])*1e3
+
+echo "resid_offset_mv = $&resid_offset_mv"
+echo "sign_ok = $&sign_ok"
+echo "preamp_gain_db = $&preamp_gain_db"
+echo "idd_cal_ua = $&idd_cal_ua"
+echo "idd_off_na = $&idd_off_na"
+echo "info: strobe $&strobe_us us after t2, decisions at +-2 mV $&dec8 $&dec9 V"
+.endc
+.end

@@ -1,0 +1,86 @@
+# ============================================================================
+# sbq/post.py                      figures of the br and thd benches
+# ============================================================================
+"""python3 -m sbq.post BENCH: reads what the deck wrote in $SIGNOFF_DIR, prints figures."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from sbq import measure
+
+THD_FREQUENCY = 5e3
+THD_PERIODS = 8
+
+
+def br(folder):
+    fp, q = measure.lowpass_pole(*measure.read_ac(folder / "br_lp.dat"))
+    f, h = measure.read_ac(folder / "br_br.dat")
+    depth, where = measure.notch(f, h, fp)
+    return {"fp_khz": fp / 1e3, "qp": q, "depth_db": depth, "notch_err_pct": 100 * (where / fp - 1)}
+
+
+def thd(folder):
+    t, v = measure.read_tran(folder / "thd_out.dat")
+    return {"thd_pct": measure.thd_pct(t, v, THD_FREQUENCY, THD_PERIODS)}
+
+
+# Parts of the biquad whose noise is reported on its own
+FILTER_PARTS = {"xcc1": "cc1", "xcc2": "cc2", "xcc3": "cc3", "xro": "rout"}
+
+
+def noise_shares(text):
+    """Integrated output noise in uVrms of each block under xdut, from ngspice's noise summary.
+
+    ngspice prints one line for every noise source (onoise_total_DEVICE_SOURCE) and one for
+    every device; only the sources are summed, as powers, under the block that holds them.
+    """
+    lines = re.findall(r"^onoise_total_(\S.*?)\s*=\s*(\S+)\s*$", text, re.M)
+    if not lines:
+        raise measure.MeasureError("the run printed no noise summary")
+    names = {name: float(number) for name, number in lines}
+    powers = {}
+    for name, rms in names.items():
+        if any(other != name and other.startswith(name) for other in names):
+            continue
+        path = name.split(".")
+        if "xdut" not in path:
+            block = "bench"
+        else:
+            inner = path[path.index("xdut") + 1:]
+            block = inner[0].lstrip("x")
+            if inner[0] == "xbq":
+                block = FILTER_PARTS.get(inner[1], "filter_rest")
+        powers[block] = powers.get(block, 0.0) + rms ** 2
+    return {f"vn_{block}_uvrms": 1e6 * math.sqrt(power) for block, power in sorted(powers.items())}
+
+
+def noise(folder):
+    summary = folder / "noise_summary.txt"
+    if not summary.is_file():
+        raise measure.MeasureError(f"{summary}: no such file")
+    return noise_shares(summary.read_text())
+
+
+BENCHES = {"br": br, "thd": thd, "noise": noise}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m sbq.post {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
