@@ -23,7 +23,7 @@ build/.setup: requirements.txt
 # ---- demo -------------------------------------------------------------------
 
 demo: setup
-	$(SIM) cal --corner tt
+	$(SIM) cal --corner tt --samples 0
 	$(PYTHON) scripts/plot_cal.py build/signoff/shelfbiquad.sim.cal/spec/cal/tt docs/cal_tt.png
 
 # ---- tests ------------------------------------------------------------------
@@ -42,7 +42,7 @@ signoff: setup
 # ---- generated constants ----------------------------------------------------
 
 typical-code: setup
-	$(SIM) cal --corner tt
+	$(SIM) cal --corner tt --samples 0
 	$(PYTHON) scripts/typical_code.py build/signoff/shelfbiquad.sim.cal/spec/cal/tt benches/typical_code.inc
 
 clean:

@@ -56,17 +56,18 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def head(title):
+def head(title, options="method=gear reltol=1e-4"):
     includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
                 f".include {STDCELLS}"]
     includes += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in LEVELS]
-    return "\n".join([title, *includes, ".option method=gear reltol=1e-4", ""])
+    return "\n".join([title, *includes, f".option {options}", ""])
 
 
-def supplies(vdd):
+def supplies(vdd, ramp):
+    source = f"pwl(0 0 {RAMP} {vdd})" if ramp else f"dc {vdd}"
     return f"""
 * supplies and reference
-vdd    vdd_s 0 pwl(0 0 {RAMP} {vdd})
+vdd    vdd_s 0 {source}
 rvdd   vdd_s vdd 1
 vss    vss 0 0
 iref   iref 0 100n
@@ -79,7 +80,7 @@ def clock_and_input(vdd):
     edge = 20e-9
     return f"""
 * 20 kHz sine through 10 kohm, phase-locked to CLK
-vin    in_s 0 dc {{vdd/2}} sin({{vdd/2}} {IN_AMPLITUDE} {F_REF} {FIRST_RISE} 0)
+vin    in_s 0 dc {{vdd/2}} ac 0 sin({{vdd/2}} {IN_AMPLITUDE} {F_REF} {FIRST_RISE} 0)
 rin    in_s in 10k
 vclk   clk_s 0 pulse(0 {vdd} {FIRST_RISE - edge / 2} {edge} {edge} {PERIOD / 2 - edge} {PERIOD})
 rclk   clk_s clk 1k
@@ -88,7 +89,10 @@ rclk   clk_s clk 1k
 
 def tran_deck(vdd):
     stop = FIRST_RISE + CYCLES_SIMULATED * PERIOD
-    return head("shelfbiquad calibration from a supply ramp") + supplies(vdd) + clock_and_input(vdd) + f"""
+    # The whole-circuit transient stalls on 'timestep too small' at the latch strobes with
+    # reltol=1e-4; tighter abstol and chgtol with reltol=1e-3 run through and finish in minutes.
+    options = "method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16"
+    return head("shelfbiquad calibration from a supply ramp", options) + supplies(vdd, ramp=True) + clock_and_input(vdd) + f"""
 * power-on reset and enable, LP selected
 vrst   rst_s 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 1e-6} {vdd})
 rrst   rst_s rst_n 1k
@@ -102,8 +106,20 @@ xdut   in out iref clk rst_n en mode0 mode1 mode2 done code0 code1 code2 code3 c
 
 .control
 save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(out) v(clk) i(vdd)
+* stop at DONE, then run 20 us more so that the held code has settled at the pins
+stop when v(done) > {vdd / 2}
 tran 0.2u {stop} uic
-meas tran t_done when v(done)={vdd / 2} rise=1
+let t_done = time[length(time) - 1]
+let done_level = v(done)[length(time) - 1]
+if done_level < {vdd / 2}
+  echo "done_never_rose = 1"
+  quit 1
+end
+delete all
+let t_hold = t_done + 20u
+set hold_at = $&t_hold
+stop when time > $hold_at
+resume
 let code = 0
 let bit = 0
 foreach pin code0 code1 code2 code3 code4 code5
@@ -122,35 +138,43 @@ print @n.xdut.xana.{PROBE}[delvto]
 """
 
 
-def analog_deck(vdd, code, mode_bits):
-    bits = [(code >> k) & 1 for k in range(6)]
-    sources = "\n".join(f"vc{k}    c{k}_s 0 {vdd * bit}\nxbc{k}   code{k} c{k}_s vdd vss sg13g2_buf_1"
-                        for k, bit in enumerate(bits))
-    return head("shelfbiquad released filter at the held code") + supplies(vdd) + clock_and_input(vdd) + f"""
-* held code with its half LSB, comparator off, mode from the bench
-xdut   in out iref clk code0 code1 code2 code3 code4 code5 half en_b1a en_b2b en_b3a cmp_en dec vdd vss sbq_analog
+def analog_deck(vdd, code):
+    runs = []
+    for mode, (b1a, b2b, b3a) in measure.MODES.items():
+        runs.append(f"""
+* mode {mode}
+alterparam b1a = {b1a}
+alterparam b2b = {b2b}
+alterparam b3a = {b3a}
+reset
+alter @vin[acmag] = 0
+tran 0.5u {IDD_SETTLE + IDD_WINDOW}
+meas tran idd avg i(vdd) from={IDD_SETTLE} to={IDD_SETTLE + IDD_WINDOW}
+echo "idd_{mode}_a = $&idd"
+alter @vin[acmag] = 1
+ac dec 100 1k 500k
+wrdata ac_{mode}.dat re(v(out)) im(v(out))""")
+    return head("shelfbiquad released filter at the held code") + supplies(vdd, ramp=False) + clock_and_input(vdd) + f"""
+* held code with its half LSB, comparator off, mode set by alterparam
+.include {ROOT / 'benches' / 'static_pins.inc'}
+.param code = {code}
+.param half = 1
+.param cmp  = 0
+.param b1a  = 0
+.param b2b  = 0
+.param b3a  = 1
 
-{sources}
-vhalf  half_s 0 {vdd}
-xbh    half half_s vdd vss sg13g2_buf_1
-vcmp   cmp_s 0 0
-xbcmp  cmp_en cmp_s vdd vss sg13g2_buf_1
-vb1a   b1a_s 0 {vdd * mode_bits[0]}
-xbb1a  en_b1a b1a_s vdd vss sg13g2_buf_1
-vb2b   b2b_s 0 {vdd * mode_bits[1]}
-xbb2b  en_b2b b2b_s vdd vss sg13g2_buf_1
-vb3a   b3a_s 0 {vdd * mode_bits[2]}
-xbb3a  en_b3a b3a_s vdd vss sg13g2_buf_1
+xdut   in out iref clk code0 code1 code2 code3 code4 code5 half en_b1a en_b2b en_b3a cmp_en dec vdd vss sbq_analog
+xpins  code0 code1 code2 code3 code4 code5 half en_b1a en_b2b en_b3a cmp_en vdd vss bench_static_pins
+
+* operating point: the solver starts with the signal nodes at mid-supply, where the
+* filter works; without it ngspice finds no operating point at some cold corners
+.nodeset v(xdut.vcm)={{vdd/2}} v(xdut.xbq.v1)={{vdd/2}} v(xdut.xbq.v2)={{vdd/2}} v(out)={{vdd/2}}
 
 .control
 save v(out) i(vdd)
-tran 0.5u {IDD_SETTLE + IDD_WINDOW}
-meas tran idd avg i(vdd) from={IDD_SETTLE} to={IDD_SETTLE + IDD_WINDOW}
-echo "idd_a = $&idd"
 print @n.xdut.{PROBE}[delvto]
-alter vin ac=1
-ac dec 100 1k 500k
-wrdata ac.dat re(v(out)) im(v(out))
+{"".join(runs)}
 .endc
 .end
 """
@@ -187,23 +211,28 @@ def main():
     subprocess.run(["iverilog", "-g2012", "-s", "sbq_cal_cosim", "-o", str(folder / "sbq_cal.vvp"),
                     str(ROOT / "rtl" / "sbq_cal_cosim.sv"), str(ROOT / "rtl" / "sbq_cal.sv")], check=True)
 
-    log = ngspice(folder, "cal_tran.sp", tran_deck(vdd))
+    try:
+        log = ngspice(folder, "cal_tran.sp", tran_deck(vdd))
+    except RuntimeError:
+        text = (folder / "cal_tran.sp.log").read_text()
+        stalled = re.search(r"Timestep too small; time = (\S+),", text)
+        if stalled:
+            raise RuntimeError(f"the transient stopped at {float(stalled.group(1)) * 1e6:.2f} us: timestep too small") from None
+        if "done_never_rose = 1" in text:
+            raise RuntimeError(f"DONE never rose within {CYCLES_SIMULATED} reference cycles") from None
+        raise
     code = int(value(log, "held_code"))
     done_at = value(log, "done_at")
+    if done_at < RESET_RELEASE + PERIOD:
+        raise RuntimeError(f"DONE rose at {done_at * 1e6:.1f} us, before a search could have run")
     vth_tran = threshold(log)
     enabled_at = RESET_RELEASE
     cycles = (done_at - enabled_at) / PERIOD
 
-    responses, idd = {}, {}
-    vth_ac = None
-    for mode, bits in measure.MODES.items():
-        sub = folder / mode
-        sub.mkdir(exist_ok=True)
-        spiceinit(sub)
-        log = ngspice(sub, "cal_ac.sp", analog_deck(vdd, code, bits))
-        idd[mode] = value(log, "idd_a") * -1e6
-        vth_ac = threshold(log)
-        responses[mode] = measure.read_ac(sub / "ac.dat")
+    log = ngspice(folder, "cal_ac.sp", analog_deck(vdd, code))
+    vth_ac = threshold(log)
+    idd = {mode: -1e6 * value(log, f"idd_{mode}_a") for mode in measure.MODES}
+    responses = {mode: measure.read_ac(folder / f"ac_{mode}.dat") for mode in measure.MODES}
 
     fp, qp = measure.lowpass_pole(*responses["lp"])
     errors = {mode: measure.mode_error_db(mode, *responses[mode], fp, qp) for mode in measure.MODES}

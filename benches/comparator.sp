@@ -30,14 +30,32 @@ iref  pbs   0    100n
 rref  pb    pbs  10k
 
 * ---- filter output: 20 kHz, 15 mV peak, phase set per cycle ------------------------
-* The phase steps while auto-zero is closed, 16 us into each cycle.
+* The phase steps while auto-zero is closed, 16 us into each cycle. theta
+* cancels the lag of R_out with the loaded OUT node, measured in the reference
+* branch, so the changes at OUT are the ones named; that lag belongs to the
+* filter's own error budget, not to the detector.
 vphi  phi   0    pwl(0 {d0} 216u {d0} 217u {dp} 266u {dp} 267u {dn} 316u {dn} 317u {dn}
 +                    366u {dn} 367u {dp} 416u {dp} 417u {dp2} 466u {dp2} 467u {dn2}
 +                    516u {dn2} 517u {d0})
-bsrc  src   0    v = {vdd/2} - amp*sin(2*pi*fclk*time + v(phi))
+vth   theta 0    dc 0
+* the clock crosses mid-supply 10 ns into its 20 ns edges
+bsrc  src   0    v = {vdd/2} - amp*sin(2*pi*fclk*(time - 10n) + v(phi) + v(theta))
 * source impedance: R_out as drawn in the filter, and the 50 fF load
 xrsrc src   in   0    rhigh w=0.5u l=306u
 xcld  in    0    cap_cmim w=5.77u l=5.77u
+
+* reference branch: OUT as loaded by the detector's 24 fF and wiring, no switching
+xrref src   inr  0    rhigh w=0.5u l=306u
+xcrl  inr   0    cap_cmim w=5.77u l=5.77u
+xcrc  inr   0    cap_cmim w=4u l=4u
+xcrw  inr   0    cparasitic c=2f
+
+* the same branch driven for AC, to measure its lag at 20 kHz
+vlag  lags  0    dc {vdd/2} ac 1
+xrlag lags  lagn 0    rhigh w=0.5u l=306u
+xcll  lagn  0    cap_cmim w=5.77u l=5.77u
+xclc  lagn  0    cap_cmim w=4u l=4u
+xclw  lagn  0    cparasitic c=2f
 
 * ---- clock and enable --------------------------------------------------------------
 vclk  clks  0    pulse(0 {vdd} 0 20n 20n 24.98u 50u)
@@ -70,6 +88,8 @@ xbnbs bnbs  vdd  0    0    sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68
 xbpre bgp   bgn  bop  bon  bnb vdd 0 vdd 0 sbq_ota
 xbcm  bop   bon  vcm  bvc  bvg pb vdd 0 vdd 0 sbq_comparator_cmfb
 xblat bop   bon  0    blp  bln vdd 0 sbq_latch
+xbkp  bop   0    cap_cmim w=3.2u l=3.2u
+xbkn  bon   0    cap_cmim w=3.2u l=3.2u
 raz1  bgp   bon  2k
 raz2  bgn   bop  2k
 xbcp  bgp   vcm  cap_cmim w=4u l=4u
@@ -90,6 +110,10 @@ meas ac fc  when tdb=0 fall=1
 meas ac phc find tph at=fc
 let cmfb_pm_deg = 180 + phc
 echo "cmfb_pm_deg = $&cmfb_pm_deg"
+meas ac lagr find vp(lagn) at=20k
+let theta = -lagr
+set theta_rad = "$&theta"
+alter vth dc = $&theta
 
 * ---- decisions ----
 tran 20n 800u
@@ -110,6 +134,26 @@ meas tran v4 find vod at=$&tb4
 meas tran v5 find vod at=$&tb5
 meas tran v6 find vod at=$&tb6
 meas tran v7 find vod at=$&tb7
+meas tran tf3 when v(clk)=0.5*v(vdd) fall=4
+meas tran tr3 when v(clk)=0.5*v(vdd) rise=5
+meas tran tf4 when v(clk)=0.5*v(vdd) fall=5
+meas tran tr4 when v(clk)=0.5*v(vdd) rise=6
+meas tran tf5 when v(clk)=0.5*v(vdd) fall=6
+meas tran tr5 when v(clk)=0.5*v(vdd) rise=7
+meas tran tf6 when v(clk)=0.5*v(vdd) fall=7
+meas tran tr6 when v(clk)=0.5*v(vdd) rise=8
+meas tran tf7 when v(clk)=0.5*v(vdd) fall=8
+meas tran tr7 when v(clk)=0.5*v(vdd) rise=9
+meas tran a3 find v(inr) at=$&tf3
+meas tran b3 find v(inr) at=$&tr3
+meas tran a4 find v(inr) at=$&tf4
+meas tran b4 find v(inr) at=$&tr4
+meas tran a5 find v(inr) at=$&tf5
+meas tran b5 find v(inr) at=$&tr5
+meas tran a6 find v(inr) at=$&tf6
+meas tran b6 find v(inr) at=$&tr6
+meas tran a7 find v(inr) at=$&tf7
+meas tran b7 find v(inr) at=$&tr7
 meas tran dec4 find v(dec) at=274u
 meas tran dec5 find v(dec) at=324u
 meas tran dec6 find v(dec) at=374u
@@ -120,9 +164,17 @@ meas tran cm3 find v(xdut.outp) at=$&tb3
 meas tran iavg_cal avg i(vddc) from=225u to=425u
 meas tran iavg_off avg i(vddc) from=650u to=800u
 
-let gain = (v4 + v7 - v5 - v6)/(4*0.21m)
+* OUT changes from t1 to t2 in the reference branch
+let d3 = b3 - a3
+let d4 = b4 - a4
+let d5 = b5 - a5
+let d6 = b6 - a6
+let d7 = b7 - a7
+let gain = (v4 + v7 - v5 - v6)/(d4 + d7 - d5 - d6)
 let preamp_gain_db = db(gain)
-let resid_offset_mv = abs(v3/gain)*1e3
+let resid_offset_mv = abs(v3/gain - d3)*1e3
+let dpos_mv = 0.5*(d4 + d7)*1e3
+let dneg_mv = 0.5*(d5 + d6)*1e3
 let sign_ok = 0
 if (dec4 > 0.6) & (dec5 < 0.6) & (dec6 < 0.6) & (dec7 > 0.6)
   let sign_ok = 1
@@ -137,6 +189,7 @@ echo "sign_ok = $&sign_ok"
 echo "preamp_gain_db = $&preamp_gain_db"
 echo "idd_cal_ua = $&idd_cal_ua"
 echo "idd_off_na = $&idd_off_na"
+echo "info: OUT changes $&dpos_mv and $&dneg_mv mV, lag $theta_rad rad"
 echo "info: strobe $&strobe_us us after t2, decisions at +-2 mV $&dec8 $&dec9 V"
 .endc
 .end

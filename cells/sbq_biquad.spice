@@ -31,11 +31,12 @@ xcc2  V1   VCM  VCM  V2   VCM  OUT  VCM  VCM NBA I2B NBA NBA NBA EN_B2B en2b VDD
 * CC3: chain at four times Ibias2 for noise; Z2 at Bb3 = 1 returns X3's current
 xcc3  V2   VCM  VCM  OUT  VCM  VCM  VSS  VCM NBK I2C NBA NBA NBA VDD VSS EN_B3A en3b VDD VSS sbq_conveyor
 
-* C1 5.2 pF, C2 11.5 pF. Butterworth asks C2 = 2 C1; the extra 10% on C2
-* offsets the excess phase of the conveyors (about 1 degree each at fp),
-* which lifts Qp by the same amount at every corner because it scales with gm.
-xc1   V1   VSS  cap_cmim w=59u   l=59u
-xc2   V2   VSS  cap_cmim w=87.5u l=87.5u
+* C1 4.8 pF, C2 12.5 pF. Butterworth asks C2 = 2 C1; the extra 30% on C2
+* offsets the excess phase inside the loop (mirror poles and the compensated
+* A and B nodes of the conveyors, about 1-2 degrees each at fp), which lifts Qp.
+* C1 C2 is kept, so fp stays at the same code.
+xc1   V1   VSS  cap_cmim w=56.53u l=56.53u
+xc2   V2   VSS  cap_cmim w=91.32u l=91.32u
 
 * R_out = RX3 at nominal Ibias2 (0.99 Mohm, 610 squares); kept narrow so
 * that its own capacitance adds little to OUT

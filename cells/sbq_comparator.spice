@@ -12,23 +12,26 @@
 
 * tail line, one PB unit (25 nA)
 xpb1  pb1  PB   VDD  VDD sg13_lv_pmos w=2u   l=8u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpb1s nbc  ENB  pb1  VDD sg13_lv_pmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpb1s nbc  ENB  pb1  VDD sg13_lv_pmos w=0.5u l=1u    ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnbc  nbc  nbc  VSS  VSS sg13_lv_nmos w=1u   l=8u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnbcc nbc  ENB  VSS  VSS sg13_lv_nmos w=0.3u l=1u    ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xnbcc nbc  ENB  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 * sense pairs, 25 nA tails, weak inversion
 xc1a  sx   OUTP tc1  VSS sg13_lv_nmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc1b  VDD  VCM  tc1  VSS sg13_lv_nmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc1b  cvd  VCM  tc1  VSS sg13_lv_nmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xc2a  sx   OUTN tc2  VSS sg13_lv_nmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc2b  VDD  VCM  tc2  VSS sg13_lv_nmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc2b  cvd  VCM  tc2  VSS sg13_lv_nmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Off state: the sense pairs and their load sit on cvd, cut from VDD by a PMOS;
+* from VDD directly they passed the tail leakage, 3 nA at ff_hot
+xcvd  cvd  ENB  VDD  VDD sg13_lv_pmos w=1u   l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xct1  tc1  nbc  VSS  VSS sg13_lv_nmos w=1u   l=8u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xct2  tc2  nbc  VSS  VSS sg13_lv_nmos w=1u   l=8u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sensed current to the control diode; short L keeps these poles high
-xpx   sx   sx   VDD  VDD sg13_lv_pmos w=1u   l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpy   VC   sx   VDD  VDD sg13_lv_pmos w=1u   l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpx   sx   sx   cvd  VDD sg13_lv_pmos w=1u   l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpy   VC   sx   cvd  VDD sg13_lv_pmos w=1u   l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnc   VC   VC   VSS  VSS sg13_lv_nmos w=1u   l=2u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xncc  VC   ENB  VSS  VSS sg13_lv_nmos w=0.3u l=1u    ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xncc  VC   ENB  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 * output sinks, 25 nA each at balance
 xsp   OUTP VG   VSS  VSS sg13_lv_nmos w=1u   l=2u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -36,13 +39,14 @@ xsn   OUTN VG   VSS  VSS sg13_lv_nmos w=1u   l=2u    ng=1 as=0.34p ad=0.34p ps=2
 
 * fixed output sources, one PB unit each
 xqp   qp   PB   VDD  VDD sg13_lv_pmos w=2u   l=8u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xqps  OUTP ENB  qp   VDD sg13_lv_pmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqps  OUTP ENB  qp   VDD sg13_lv_pmos w=0.5u l=1u    ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xqn   qn   PB   VDD  VDD sg13_lv_pmos w=2u   l=8u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xqns  OUTN ENB  qn   VDD sg13_lv_pmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqns  OUTN ENB  qn   VDD sg13_lv_pmos w=0.5u l=1u    ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wire loads
 xcwsx sx   VSS  cparasitic c=2f
 xcwvc VC   VSS  cparasitic c=2f
+xcwcd cvd  VSS  cparasitic c=5f
 
 .ends sbq_comparator_cmfb
 
@@ -52,57 +56,67 @@ xcwvc VC   VSS  cparasitic c=2f
 .subckt sbq_comparator IN VCM CLK CMP_EN DEC PB VDD VSS
 
 * ---- enable and gated clock ------------------------------------------------
-* Logic runs at 20 kHz, so NMOS are long and narrow: the low-threshold NMOS
-* leaks about 1 nA per square at VGS = 0, which the 10 nA off budget cannot pay.
-xen_n  enb    CMP_EN VSS  VSS sg13_lv_nmos w=0.3u l=1u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xen_p  enb    CMP_EN VDD  VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xcg_n1 clkgb  CLK    cgs  VSS sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xcg_n2 cgs    CMP_EN VSS  VSS sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xcg_p1 clkgb  CLK    VDD  VDD sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xcg_p2 clkgb  CMP_EN VDD  VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xck_n  clkg   clkgb  VSS  VSS sg13_lv_nmos w=0.3u l=1u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xck_p  clkg   clkgb  VDD  VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+* Logic runs at 20 kHz from minimum NMOS (0.15/0.13): the low-threshold NMOS
+* leaks per micron of width, least at minimum length (1 nA/um at ff, 70 C
+* against 7 nA/um at 0.3-1 um), and a held-on NMOS of 0.3 um2 draws gate
+* tunnelling current. PMOS are 0.5 um long (0.2 nA/um off at ff, 70 C).
+xen_n  enb    CMP_EN VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xen_p  enb    CMP_EN VDD  VDD sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xcg_n1 clkgb  CLK    cgs  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xcg_n2 cgs    CMP_EN VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xcg_p1 clkgb  CLK    VDD  VDD sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xcg_p2 clkgb  CMP_EN VDD  VDD sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xck_n  clkg   clkgb  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xck_p  clkg   clkgb  VDD  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * ---- strobe delay after the rising edge ------------------------------------
 * 6 nA (quarter unit) into 200 fF crosses mid-supply about 14 us after t2,
-* long enough for the preamp to recover from the swing between t1 and t2
-xd1i   d1i    PB     VDD  VDD sg13_lv_pmos w=0.5u l=8u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd1s   nd1    clkgb  d1i  VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd1r   nd1    clkgb  VSS  VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* long enough for the preamp to recover from the swing between t1 and t2.
+* Resets are minimum devices: the low-threshold NMOS leaks per micron of width
+* and least at minimum length (about 1 nA/um at ff, 70 C; 7 nA/um at 0.5 um),
+* and a 0.5 um reset took the whole 6 nA at ff_hot. xd1f closes the loop once
+* nd1b falls, so the ramp ends in a clean edge instead of a slow crossing.
+xd1i   d1i    PB     VDD  VDD sg13_lv_pmos w=0.5u  l=8u    ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd1f   d1i    nd1b   VDD  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xd1s   nd1    clkgb  d1i  VDD sg13_lv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd1r   nd1    clkgb  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xcd1   nd1    VSS    cap_cmim w=11.5u l=11.5u
 * slow ramp: long devices limit the crowbar current
-xd1a_n nd1b   nd1    VSS  VSS sg13_lv_nmos w=0.3u l=2u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xd1a_p nd1b   nd1    VDD  VDD sg13_lv_pmos w=0.3u l=2u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xd1b_n strobe nd1b   VSS  VSS sg13_lv_nmos w=0.3u l=1u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xd1b_p strobe nd1b   VDD  VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xd1a_n nd1b   nd1    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xd1a_p nd1b   nd1    VDD  VDD sg13_lv_pmos w=0.3u  l=2u    ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* strobe edge as tested: with a 0.13 um pull-down the latch went metastable
+* on 20 mV at ff_hot
+xd1b_n strobe nd1b   VSS  VSS sg13_lv_nmos w=0.3u  l=1u    ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xd1b_p strobe nd1b   VDD  VDD sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 
 * ---- release delay after the strobe ----------------------------------------
 * 6 nA into 30 fF: about 3 us for the decision to settle in the SR latch
-xd2i   d2i    PB     VDD  VDD sg13_lv_pmos w=0.5u l=8u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd2s   nd2    nd1b   d2i  VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd2r   nd2    nd1b   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd2i   d2i    PB     VDD  VDD sg13_lv_pmos w=0.5u  l=8u    ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd2f   d2i    relb   VDD  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xd2s   nd2    nd1b   d2i  VDD sg13_lv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd2r   nd2    nd1b   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xcd2   nd2    VSS    cap_cmim w=4.5u l=4.5u
-xd2a_n relb   nd2    VSS  VSS sg13_lv_nmos w=0.3u l=2u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xd2a_p relb   nd2    VDD  VDD sg13_lv_pmos w=0.3u l=2u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xd2b_n rel    relb   VSS  VSS sg13_lv_nmos w=0.3u l=1u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xd2b_p rel    relb   VDD  VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xd2a_n relb   nd2    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xd2a_p relb   nd2    VDD  VDD sg13_lv_pmos w=0.3u  l=2u    ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xd2b_n rel    relb   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xd2b_p rel    relb   VDD  VDD sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 
 * ---- switch phases ------------------------------------------------------------
 * Both switch edges come two gates after clkgb, so t1 and t2 lag CLK alike.
 * auto-zero closed on az: opens at t1, closes on rel after the decision
-xaz_n1 az     clkgb  VSS  VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xaz_n2 az     relb   VSS  VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xaz_p1 az1    clkgb  VDD  VDD sg13_lv_pmos w=1u   l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xaz_p2 az     relb   az1  VDD sg13_lv_pmos w=1u   l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xazb_n azb    az     VSS  VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xazb_p azb    az     VDD  VDD sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xaz_n1 az     clkgb  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xaz_n2 az     relb   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xaz_p1 az1    clkgb  VDD  VDD sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xaz_p2 az     relb   az1  VDD sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xazb_n azb    az     VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xazb_p azb    az     VDD  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 * sampling closed on smp: opens at t2, closes on rel
-xsm_n1 smpb   clkgb  VSS  VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xsm_n2 smpb   rel    VSS  VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xsm_p1 sm1    clkgb  VDD  VDD sg13_lv_pmos w=1u   l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsm_p2 smpb   rel    sm1  VDD sg13_lv_pmos w=1u   l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsmp_n smp    smpb   VSS  VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xsmp_p smp    smpb   VDD  VDD sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xsm_n1 smpb   clkgb  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xsm_n2 smpb   rel    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xsm_p1 sm1    clkgb  VDD  VDD sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xsm_p2 smpb   rel    sm1  VDD sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xsmp_n smp    smpb   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xsmp_p smp    smpb   VDD  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * ---- sample switches and coupling capacitors, both sides alike ----------------
 * Cc sets the load on OUT (24 fF of the 30 fF allowed); near-minimum switches
@@ -126,21 +140,22 @@ xccn   an     gn     cap_cmim w=4u l=4u
 * ---- auto-zero switches: each input to the output of opposite sign --------------
 * T-switches: while the preamp output swings between t1 and t2 a single off
 * switch leaked about 0.2 mV onto the floating input; the middle node is held
-* at VCM, so the inner switch sees almost no drain-source voltage.
+* at VCM, so the inner switch sees almost no drain-source voltage. The clamps
+* are 0.5 um long: at 0.13 um the t1 edge stopped ngspice at ss_cold.
 xaz_pn gp     az     mp   VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xaz_pp gp     azb    mp   VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xao_pn mp     az     outn VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xao_pp mp     azb    outn VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xam_pn mp     azb    VCM  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xam_pp mp     az     VCM  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xam_pn mp     azb    VCM  VSS sg13_lv_nmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xam_pp mp     az     VCM  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xad_pn gp     azb    gp   VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xad_pp gp     az     gp   VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xaz_nn gn     az     mn   VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xaz_np gn     azb    mn   VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xao_nn mn     az     outp VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xao_np mn     azb    outp VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xam_nn mn     azb    VCM  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xam_np mn     az     VCM  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xam_nn mn     azb    VCM  VSS sg13_lv_nmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xam_np mn     az     VCM  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xad_nn gn     azb    gn   VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xad_np gn     az     gn   VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
@@ -153,35 +168,50 @@ xpt5   pt5    PB     VDD  VDD sg13_lv_pmos w=2u   l=8u   ng=1 as=0.68p ad=0.68p 
 xpt6   pt6    PB     VDD  VDD sg13_lv_pmos w=2u   l=8u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpt7   pt7    PB     VDD  VDD sg13_lv_pmos w=2u   l=8u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpt8   pt8    PB     VDD  VDD sg13_lv_pmos w=2u   l=8u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xps1   nbo    enb    pt1  VDD sg13_lv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xps2   nbo    enb    pt2  VDD sg13_lv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xps3   nbo    enb    pt3  VDD sg13_lv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xps4   nbo    enb    pt4  VDD sg13_lv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xps5   nbo    enb    pt5  VDD sg13_lv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xps6   nbo    enb    pt6  VDD sg13_lv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xps7   nbo    enb    pt7  VDD sg13_lv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xps8   nbo    enb    pt8  VDD sg13_lv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xps1   nbo    enb    pt1  VDD sg13_lv_pmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xps2   nbo    enb    pt2  VDD sg13_lv_pmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xps3   nbo    enb    pt3  VDD sg13_lv_pmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xps4   nbo    enb    pt4  VDD sg13_lv_pmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xps5   nbo    enb    pt5  VDD sg13_lv_pmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xps6   nbo    enb    pt6  VDD sg13_lv_pmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xps7   nbo    enb    pt7  VDD sg13_lv_pmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xps8   nbo    enb    pt8  VDD sg13_lv_pmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnbo   nbo    nbo    nbos VSS sg13_lv_nmos w=1u   l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnbos  nbos   VDD    VSS  VSS sg13_lv_nmos w=1u   l=1u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnboc  nbo    enb    VSS  VSS sg13_lv_nmos w=0.3u l=1u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xpre   gp     gn     outp outn nbo CMP_EN enb VDD VSS sbq_ota
+* replica of the tail switch, gated like it (no gate current when off)
+xnbos  nbos   CMP_EN VSS  VSS sg13_lv_nmos w=1u   l=1u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnboc  nbo    enb    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* Off state: the preamp runs from vdo, cut from VDD by a PMOS. From VDD its
+* output pull-ups (xl1, xl2) and tail leaked 7 nA at ff_hot. With its supply
+* cut those pull-ups have nothing to hold, so ENB is tied low: driven high,
+* their 0.5 um2 gates would draw tunnelling current instead.
+xhd    vdo    enb    VDD  VDD sg13_lv_pmos w=2u   l=1u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpre   gp     gn     outp outn nbo CMP_EN VSS vdo VSS sbq_ota
 xcmfb  outp   outn   VCM  vc   vc  PB CMP_EN enb VDD VSS sbq_comparator_cmfb
 
 * ---- latch and decision hold ---------------------------------------------------------
-xlat   outp   outn   strobe lp ln VDD VSS sbq_latch
+* Off state: the latch runs from vdl, cut from VDD by a PMOS. Its 0.13 um tail
+* PMOS leaked 4 nA at ff_hot through the reset outputs; a longer or stacked
+* tail slows the second stage until it loses the race with the first.
+xhl    vdl    enb    VDD  VDD sg13_lv_pmos w=2u   l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcdl   vdl    VSS    cap_cmim w=20u l=20u
+* kickback: the latch pair's Cgd steps at the strobe reached the high-
+* impedance preamp outputs unequally and cancelled a 30 mV input (metastable)
+xckp   outp   VSS    cap_cmim w=3.2u l=3.2u
+xckn   outn   VSS    cap_cmim w=3.2u l=3.2u
+xlat   outp   outn   strobe lp ln vdl VSS sbq_latch
 * NOR SR latch; enb clears it so DEC starts low
-xq_n1  q      ln     VSS  VSS sg13_lv_nmos w=0.3u l=1u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xq_n2  q      qb     VSS  VSS sg13_lv_nmos w=0.3u l=1u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xq_n3  q      enb    VSS  VSS sg13_lv_nmos w=0.3u l=1u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xq_n1  q      ln     VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xq_n2  q      qb     VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xq_n3  q      enb    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xq_p1  q1     ln     VDD  VDD sg13_lv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xq_p2  q2     qb     q1   VDD sg13_lv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xq_p3  q      enb    q2   VDD sg13_lv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xqb_n1 qb     lp     VSS  VSS sg13_lv_nmos w=0.3u l=1u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xqb_n2 qb     q      VSS  VSS sg13_lv_nmos w=0.3u l=1u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xqb_n1 qb     lp     VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xqb_n2 qb     q      VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xqb_p1 qb1    lp     VDD  VDD sg13_lv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xqb_p2 qb     q      qb1  VDD sg13_lv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdo_n  DEC    qb     VSS  VSS sg13_lv_nmos w=0.3u l=1u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdo_p  DEC    qb     VDD  VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xdo_n  DEC    qb     VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xdo_p  DEC    qb     VDD  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * ---- wire loads -----------------------------------------------------------------
 xcwin  IN     VSS    cparasitic c=2f
@@ -195,5 +225,6 @@ xcwmn  mn     VSS    cparasitic c=1f
 xcwop  outp   VSS    cparasitic c=2f
 xcwon  outn   VSS    cparasitic c=2f
 xcwnb  nbo    VSS    cparasitic c=2f
+xcwvd  vdo    VSS    cparasitic c=5f
 
 .ends sbq_comparator

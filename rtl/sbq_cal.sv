@@ -1,9 +1,6 @@
 // ==========================================================================
 // sbq_cal.sv                     start-up pole calibration, 6-bit SAR
 // ==========================================================================
-// Every register runs on the falling edge of the 20 kHz reference clock.
-// The comparator samples at a falling edge (t1) and the following rising
-// edge (t2), and its decision is read at the falling edge after that.
 
 `timescale 1ns/1ps
 
@@ -51,6 +48,9 @@ module sbq_cal (
   assign start = en_sync && armed && (state == Idle || state == Hold);
   assign stop  = !en_sync && (state == Settle || state == Search);
 
+  // Registers run on the falling edge: the comparator samples at a falling
+  // edge (t1) and the next rising edge (t2), and DEC is valid from its strobe
+  // until the following falling edge, where it is read.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state     <= Idle;

@@ -32,7 +32,7 @@ def main(run_folder, target):
     middle.set_xlabel("time (ms)")
     middle.legend(loc="lower right")
     for mode in measure.MODES:
-        f, h = measure.read_ac(folder / mode / "ac.dat")
+        f, h = measure.read_ac(folder / f"ac_{mode}.dat")
         bottom.semilogx(f, 20 * np.log10(np.abs(h)), label=mode.upper())
     bottom.set_ylim(-50, 10)
     bottom.set_xlabel("frequency (Hz)")

@@ -1,0 +1,105 @@
+# shelfbiquad
+
+shelfbiquad is a self-calibrating universal biquad for the analog front end of an industrial
+condition-monitoring sensor chip, on IHP SG13G2 (sg13_lv MOS, cap_cmim, rhigh). One input and one
+output serve every response: static mode pins select low-pass, high-pass, inverting band-pass,
+band-reject or all-pass without reconnection. A start-up calibration trims the 20 kHz pole, and the
+IP runs from 1.08 to 1.32 V over 0 to 70 C. The filter is the controlled-gain current-controlled
+differential difference current conveyor biquad of "New Reconfigurable Universal SISO Biquad Filter
+Implemented by Advanced CMOS Active Elements" (SMACD 2018), built here from subthreshold OTAs.
+
+This is a first cut on transistors: every analog block and the calibration logic exist and run
+together in ngspice, and the whole circuit calibrates at the typical corner. Several rows of the
+specification are still open. Section 4 lists every figure with its run, and signoff/pending lists
+what is open and why.
+
+## 1. Block diagram
+
+```
+                IREF (100 nA)                              VDD/2
+                   |                                         |
+              +----------+  NBA, NBK (tails)           +----------+
+              | sbq_bias |-----------------+           | sbq_vcm  |--- VCM
+              +----------+                 |           +----------+
+                   | PB                    |
+              +----------+  I2A I2B I2C    |
+ CODE[5:0] -->| sbq_dac  |-------------+   |
+ HALF      -->+----------+             |   |
+                            +----------v---v--------------------------+
+ IN (10 kohm source) ------>| sbq_biquad: CC1 -- V1 -- C1             |---+--> OUT
+                            |             CC2 -- V2 -- C2             |   |    (R_out to VCM)
+                            |             CC3, tail gates B1a B2b B3a |   |
+                            +-----------------------------------------+   |
+ CLK (20 kHz) -------------------------------------------> +----------------+
+                                                           | sbq_comparator |--> DEC
+                                                           +----------------+
+ RST_N, EN, MODE[2:0] --> sbq_cal (SystemVerilog SAR) <-- DEC
+                          --> CODE[5:0], HALF, EN_B1A, EN_B2B, EN_B3A, CMP_EN, DONE
+```
+
+Each conveyor is six sbq_ota instances. OTAs 1 and 2 copy Y1 - Y2 to node A, OTA3 is the X
+follower whose transconductance sets R_X, and OTAs 4, 5 and 6 copy the X current to the Z outputs
+with gains Ba = I6/I4 and Bb = I5/I4. CC1 and CC2 with C1 and C2 form the two-integrator loop.
+CC3 and the gated outputs of CC1 and CC2 sum the low-pass, band-pass and high-pass terms into
+R_out. Then fp = sqrt(B2a/(RX1 RX2 C1 C2))/(2 pi) and Qp = sqrt(B2a RX1 C1/(RX2 C2)).
+
+## 2. Pins
+
+The pins of sbq_top are listed below.
+
+| pin            | kind        | function                                                             |
+| -------------- | ----------- | -------------------------------------------------------------------- |
+| VDD, VSS       | supply      | 1.08 to 1.32 V                                                       |
+| IN             | analog in   | filter input, centred on VDD/2                                       |
+| OUT            | analog out  | filter output across R_out, for a load of at most 50 fF              |
+| IREF           | analog      | 100 nA reference current, sunk from the pin                          |
+| CLK            | digital in  | 20 kHz reference clock, edges at the zero crossings of the excitation |
+| RST_N          | digital in  | power-on reset: search idle, DONE low, code 24                       |
+| EN             | digital in  | high starts calibration (a level); low stops it and restores the last completed code |
+| MODE[2:0]      | digital in  | [B1a B2b B3a]: 001 LP, 100 HP, 010 iBP, 101 BR, 111 AP                |
+| DONE           | digital out | high while a completed code is in use                                |
+| CODE[5:0]      | digital out | code in use                                                          |
+
+## 3. Calibration
+
+While calibrating, the logic forces inverting band-pass and enables the detector. The chip's
+excitation drives IN with a 20 kHz sine of 15 mV peak through 10 kohm, phase-locked to CLK. At fp
+the output is the inverted input and its zero crossings fall on the clock edges. The detector
+auto-zeroes at each falling edge and compares the output's change at the next rising edge, so
+the filter's and its own offsets cancel and the sign shows on which side of 20 kHz fp lies. After
+6 cycles of settling, a successive-approximation search sets one bit every two cycles. At the end
+the code is held with half an LSB added, DONE rises and the mode pins take over: 19 cycles from
+enable to DONE.
+
+## 4. Results
+
+RESULTS_TABLE
+
+## 5. Use
+
+Two commands do all set-up and run the IP:
+
+| command     | what it does                                                                  |
+| ----------- | ----------------------------------------------------------------------------- |
+| `make demo` | calibrates sbq_top at the typical corner, prints code, cycles and fp, and writes docs/cal_tt.png |
+| `make test` | measurement tests, the logic benches, then `signoff run signoff/shelfbiquad.toml` |
+
+The project needs ngspice, Icarus Verilog and `signoff`, the sign-off command of this design
+flow, on the path, and the IHP SG13G2 kit under $PDK_ROOT. Python packages are installed from
+requirements.txt. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+`make typical-code` reruns the calibration at tt and writes the typical calibrated code that the
+band-reject, distortion and noise benches use into benches/typical_code.inc.
+
+## 6. Layout of the repository
+
+| folder      | contents                                                            |
+| ----------- | ------------------------------------------------------------------- |
+| cells/      | hand-written SPICE subcircuits, one block a file                    |
+| rtl/        | calibration logic and its d_cosim wrapper                           |
+| benches/    | ngspice benches and the whole-circuit calibration bench             |
+| sbq/        | measurements of fp, Qp, notch, mode shape, THD and noise shares     |
+| tests/      | measurement tests, logic benches (tests/logic)                      |
+| signoff/    | sign-off configuration, the locked limits and the pending list      |
+| docs/       | design notes, review table, plots                                   |

@@ -1,0 +1,162 @@
+# shelfbiquad design notes
+
+Each note records one design failure met on the way: what failed, its cause and its fix. Figures
+are from the schematic in ngspice, bench and corner named.
+
+## 1. sbq_ota
+
+**1.1 Gated OTA leaked 2.5 nA (design review R9).** With the tail switch open and the output-mirror
+gates clamped to 0 V, an sg13_lv_nmos of w=1u l=16u at VGS = 0 leaks 2.5 nA at ff_hot, and a stack of
+mirror over switch still leaks 1.1 nA. The cause is the low threshold of the lv NMOS, about 5 nA per
+square at VGS = 0, ff, 70 C. A series enable switch now sits under each NMOS output mirror, and an
+NMOS on ENB pulls the mirror's source towards VDD when off, which reverse-biases the mirror device.
+The conveyor bench then reads off_iz_na = 0.032 nA at ff_hot.
+
+**1.2 Systematic offset of 6 nA, 20% of a branch.** With plain 1:1 mirrors the OUTP current at zero
+input was -5.8 nA at a 60 nA tail. The PMOS that feeds the NMOS diode had its drain near 0.2 V while
+the diode loads sit at VSG, so channel-length modulation unbalanced the mirrors. The NMOS mirrors
+are now cascoded, which puts that drain near VCM. The offset fell to 0.1 nA and Ba rose from 0.971
+to 0.995.
+
+**1.3 Noise, excess phase and matching trade against each other at 25 to 30 nA a branch.** No mirror
+size met the noise row together with Qp, the mode shapes and mismatch. Three sizes were simulated
+at tt in the biquad, with C retuned where Qp moved:
+
+| mirrors (PMOS, NMOS)       | LP noise, 27 C | worst mode error | Ba sigma (8 samples) |
+| -------------------------- | -------------- | ---------------- | -------------------- |
+| 0.5u x 12u, 0.5u x 20u     | 284 uVrms      | 1.8 dB           | 4%                   |
+| 1u x 4u, 1u x 4u           | 378 uVrms      | 1.8 dB           | 8%                   |
+| 0.5u x 2u, 0.5u x 2u (kept)| 497 uVrms      | 0.66 dB          | 19%                  |
+
+In weak inversion a mirror's pole is about I/(n UT C_gate). A pole of 3 MHz at 25 nA allows about
+1 um2 of gate per device, and at that size flicker noise and threshold mismatch (about 10% in
+current) dominate. The fast mirrors were kept so that the typical response is right. The noise row
+and the mismatch rows stay open (section 6 of the datasheet lists them with their best figures).
+
+## 2. sbq_conveyor and sbq_biquad
+
+**2.1 Qp was 0.82 to 0.87 with C2 = 2 C1.** Each conveyor lags 1 to 4 degrees at 20 kHz (poles at
+nodes A and B and in the OTA mirrors), which raises the Q of the two-integrator loop. C2/C1 is now
+2.2. Qp reads 0.705 at tt, 0.708 at ff_cold and 0.702 at ss_hot, because the excess phase scales with
+gm as fp does.
+
+**2.2 R_out's own capacitance on OUT.** The first R_out, rhigh w=1u l=700u, put about 90 fF on OUT and
+added to the lag of the OUT pole (design review R4). It is now w=0.5u l=306u, 0.99 Mohm.
+
+**2.3 Diode-connected OTA loops had 18 to 46 degrees.** OTA2 on node A and OTA4 on node B close
+loops whose crossover (gm/C of the node, 4 to 15 MHz) lies on the OTA mirror poles. The loops bench
+read 35 degrees (OTA2, 50 nA line), 18.5 degrees (OTA2 of CC3, 240 nA line) and 46 degrees (OTA4)
+at tt. Node A now has 123 fF and node B 55 fF of MIM, which move the crossovers to 1 to 4 MHz: at
+least 66 degrees at every corner.
+
+**2.4 Compensation to VSS raised Qp and the notch error.** With both capacitors to VSS the loops
+met, but br at tt went from notch_err 2.3% to 5.8%, and 7.7% after Qp was retuned. Each
+compensated node lags by w C/gm at 20 kHz. Inside the filter loop that only raises Qp, but in the
+forward path it reads as a lower fp while the notch stays put. Node A's capacitor now returns to
+Y1, an AC ground for the OTA2 loop, so the margin is unchanged while the current it feeds forward
+from Y1 cancels its own lag. br at tt then reads notch_err 3.8%.
+
+**2.5 Lead compensation bought nothing.** An rhigh of about 0.8 Mohm in series with a smaller
+capacitor gave 74 degrees on the 50 nA loops but only 55 to 60 degrees on the 240 nA loop, where
+gm R exceeds 1 and the crossover moves onto the resistive plateau. Plain MIM capacitors were kept.
+
+**2.6 One conveyor cell serves both line currents.** Node A's capacitor is sized for CC3's 240 nA
+chain in all three conveyors. The 50 nA loops are over-damped at 75 to 79 degrees, which costs
+nothing in the forward path because of the Y1 return.
+
+**2.7 Qp retuned after compensation.** C1 is now 4.8 pF and C2 12.5 pF, a ratio of 2.61 with the
+same product. br at tt reads fp 20.33 kHz and Qp 0.70 at code 24.
+
+**2.8 No operating point at ss_cold.** After the compensation the br deck found no operating point
+at ss_cold: gmin and source stepping failed, and the fallback transient left V1 at 0.10 V and V2 at
+0.01 V with the filter dead. Which cold corner failed moved with changes that do nothing at DC. The
+decks that need an operating point now set V1, V2, OUT and VCM to mid-supply with .nodeset. The
+cal bench starts the whole circuit from a supply ramp, which shows that the filter reaches its
+working point from power-up.
+
+**2.9 The notch estimate jittered by 1.5% with fp.** At 50 points a decade a parabola through the
+three points around a cusp-shaped minimum moved by about 1.5% as fp moved over the grid. The
+band-reject sweep now has 1000 points a decade.
+
+## 3. sbq_dac
+
+**3.1 NMOS-core DAC dropped before it was built.** A 1.25 nA NMOS unit (w=1u l=16u) as the mirror
+reference sits at VGS = 33 mV at ff_hot, below saturation, so its mirror gain would be 1.1 to 1.5.
+The bit sources are PMOS units on PB itself, and the 1.25 nA LSB is a series stack of eight 10 nA
+units.
+
+**3.2 DAC gain 1.21 and compressive steps.** The first run at tt gave ratio_lo 0.63, ratio_hi 2.12
+and dnl_min 0.78. The NMOS sum mirror gained 24% at 30 nA when its copy saw 0.7 V more VDS than the
+diode (drain-induced barrier lowering in weak inversion, even at l=20u). A cascode diode on the sum
+node now holds the copy's drain at the diode's voltage: ratio_lo 0.51, ratio_hi 1.85, dnl_min 0.98.
+
+**3.3 Non-monotonic at ff_hot.** Bit 0 was worth 1.41 LSB. Gate tunnelling current of the on NMOS
+steering switch (0.5 nA at ff_hot) flowed from the code line into the sum node. Switch area now
+scales with bit current, so the gate current acts as a gain error: dnl_min 0.92 at ff_hot.
+
+**3.4 ratio_hi 1.58 at ss_cold.** At 1.08 V and 0 C the sum node sat at 0.6 V and the minimum
+switches of the large bits starved. Those switches are now w=0.5u and 1u at l=0.5u, with a wider
+cascode: ratio_hi 1.84 at ss_cold.
+
+## 4. sbq_vcm
+
+**4.1 VCM 43 mV low at the end of the supply ramp.** The rhigh divider's parasitic capacitance went
+to its bulk terminal at VSS, so the tap lagged the ramp. The top half now lies over an n-well at
+VDD: start-up falls from 196 us to 75 us.
+
+**4.2 VCM current 0.349 uA at ff_hot.** The divider at bcs and a tail that rises at ff_hot set it.
+The divider is now 2 x 15 Mohm and the tail 37.5 nA: 0.217 uA at tt and 0.301 uA at ff_hot, 1.32 V.
+
+## 5. sbq_comparator and sbq_latch
+
+**5.1 Sample-switch charge gave a 1.7 mV jump at t2.** IN sits behind R_out and the 50 fF load
+while the other side sat on stiff VCM, so the released switch charge split differently. The VCM
+side now samples through a replica of R_out and the 50 fF load, and the sample switches are near
+minimum size.
+
+**5.2 Auto-zero switch leakage of -0.4 mV at tt.** Between t1 and t2 the preamp output swings to a
+rail, so a single off switch from the floating input loses its reverse VGS and leaks. The auto-zero
+switches are T-switches whose middle node is held at VCM while open.
+
+**5.3 The release delay never fired at ff_hot.** Residual 0.42 mV, wrong sign and 39 dB of gain all
+came from auto-zero and sampling never closing again after the first cycle. The delay's reset NMOS
+sat slightly on while its gate fell slowly, and at ff_hot it sank more than the 6 nA charging
+current. Both delay resets are now minimum size, and a PMOS feeds back from each delay's output so
+that each ramp ends in a clean edge.
+
+**5.4 Off current 88 nA at ff_hot.** A census of every device's current found the preamp's
+output pull-ups leaking into its off output switches (28 nA), long logic NMOS (2 to 3.4 nA each),
+the latch tail and the CMFB pairs. At ff and 70 C the lv NMOS leaks 1.1 nA per um at l = 0.13 um
+but 5 to 8 nA per um at 0.3 to 2 um (reverse short-channel effect). The preamp and the latch now
+run from PMOS-switched rails, and logic NMOS are 0.15/0.13 um: 7.7 nA at ff_hot.
+
+**5.5 Latch kickback cancelled the input.** At the strobe the latch's gate charge moved the
+high-impedance preamp outputs by 0.3 V, unequally, and 20 to 33 mV inputs resolved wrong. Each
+preamp output now carries 15 fF of MIM.
+
+**5.6 Timestep too small at the strobe.** Nodes with no capacitance (a T-switch middle node, the
+switched CMFB node) stopped the transient at the strobe. Each now carries a small wire load. The
+whole-circuit bench still needs tighter abstol and chgtol to run through the strobes.
+
+**5.7 Open: wrong decisions at ff_cold and under mismatch.** At ff_cold one +33 mV decision of four
+reads low and the latch stays undecided for microseconds. In five mismatch samples at tt one
+residual is 0.23 mV and one preamp saturates at the strobe. The cause is not isolated.
+
+## 6. Calibration logic and its co-simulation
+
+**6.1 Reset test never fired.** An asynchronous reset held low from time zero gave no falling edge
+in Icarus, so every output stayed unknown. The bench now drives RST_N from unknown to low, as a
+power-on reset does.
+
+**6.2 The search ended after 13 cycles instead of 19.** An adc_bridge with in_low below in_high
+passes an unknown state during each edge, and Verilog counts 1-x-0 as two falling edges. The input
+bridges now have one threshold at VDD/2.
+
+**6.3 Outputs one place shifted.** The d_cosim output vector was declared one bit too wide. The first
+listed node is the vector's MSB, so every output moved by one. The width is now 12.
+
+## 7. Integration
+
+**7.1 Kit cells missing in the command bench.** The cal bench's own decks stopped on an unknown
+sg13g2_buf_1, because the sign-off netlist holds only the listed cells. The decks now include the
+kit's standard-cell netlist.
