@@ -5,6 +5,10 @@
 .include cells/sbq_latch.spice
 .include cells/sbq_comparator.spice
 
+* More operating-point iterations: at ss_cold the default limits ended every
+* stepping method unconverged, and the AC of the CMFB loop then ran on a wrong point.
+.option itl1=1000 itl6=200
+
 .param amp = 15m
 .param fclk = 20k
 * OUT change between t1 and t2 is -2 amp sin(phi)

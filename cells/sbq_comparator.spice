@@ -74,10 +74,10 @@ xck_p  clkg   clkgb  VDD  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10
 * long enough for the preamp to recover from the swing between t1 and t2.
 * Resets are minimum devices: the low-threshold NMOS leaks per micron of width
 * and least at minimum length (about 1 nA/um at ff, 70 C; 7 nA/um at 0.5 um),
-* and a 0.5 um reset took the whole 6 nA at ff_hot. xd1f closes the loop once
-* nd1b falls, so the ramp ends in a clean edge instead of a slow crossing.
+* and a 0.5 um reset took the whole 6 nA at ff_hot. The slow crossing is
+* squared up by a chain of inverters; a PMOS that fed the output back into
+* the ramp node stopped the whole-circuit transient at the strobe.
 xd1i   d1i    PB     VDD  VDD sg13_lv_pmos w=0.5u  l=8u    ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd1f   d1i    nd1b   VDD  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xd1s   nd1    clkgb  d1i  VDD sg13_lv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd1r   nd1    clkgb  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xcd1   nd1    VSS    cap_cmim w=11.5u l=11.5u
@@ -88,26 +88,32 @@ xd1a_p nd1b   nd1    VDD  VDD sg13_lv_pmos w=0.3u  l=2u    ng=1 as=0.10p ad=0.10
 * on 20 mV at ff_hot
 xd1b_n strobe nd1b   VSS  VSS sg13_lv_nmos w=0.3u  l=1u    ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xd1b_p strobe nd1b   VDD  VDD sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+* squared-up copy of nd1b for the release delay: a slowly falling gate left
+* its reset NMOS partly on, sinking the 6 nA charging current at ff_hot
+xd1c_n strb   strobe VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xd1c_p strb   strobe VDD  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * ---- release delay after the strobe ----------------------------------------
 * 6 nA into 30 fF: about 3 us for the decision to settle in the SR latch
 xd2i   d2i    PB     VDD  VDD sg13_lv_pmos w=0.5u  l=8u    ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd2f   d2i    relb   VDD  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xd2s   nd2    nd1b   d2i  VDD sg13_lv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd2r   nd2    nd1b   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xd2s   nd2    strb   d2i  VDD sg13_lv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd2r   nd2    strb   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xcd2   nd2    VSS    cap_cmim w=4.5u l=4.5u
 xd2a_n relb   nd2    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xd2a_p relb   nd2    VDD  VDD sg13_lv_pmos w=0.3u  l=2u    ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xd2b_n rel    relb   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xd2b_p rel    relb   VDD  VDD sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+* squared-up copy of relb for the auto-zero phase
+xd2c_n relc   rel    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xd2c_p relc   rel    VDD  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * ---- switch phases ------------------------------------------------------------
 * Both switch edges come two gates after clkgb, so t1 and t2 lag CLK alike.
 * auto-zero closed on az: opens at t1, closes on rel after the decision
 xaz_n1 az     clkgb  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xaz_n2 az     relb   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xaz_n2 az     relc   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xaz_p1 az1    clkgb  VDD  VDD sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-xaz_p2 az     relb   az1  VDD sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xaz_p2 az     relc   az1  VDD sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 xazb_n azb    az     VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xazb_p azb    az     VDD  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 * sampling closed on smp: opens at t2, closes on rel
@@ -226,5 +232,9 @@ xcwop  outp   VSS    cparasitic c=2f
 xcwon  outn   VSS    cparasitic c=2f
 xcwnb  nbo    VSS    cparasitic c=2f
 xcwvd  vdo    VSS    cparasitic c=5f
+xcwstr strobe VSS    cparasitic c=2f
+xcwstb strb   VSS    cparasitic c=1f
+xcwrel rel    VSS    cparasitic c=2f
+xcwrlc relc   VSS    cparasitic c=1f
 
 .ends sbq_comparator

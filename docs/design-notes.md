@@ -138,9 +138,26 @@ preamp output now carries 15 fF of MIM.
 switched CMFB node) stopped the transient at the strobe. Each now carries a small wire load. The
 whole-circuit bench still needs tighter abstol and chgtol to run through the strobes.
 
-**5.7 Open: wrong decisions at ff_cold and under mismatch.** At ff_cold one +33 mV decision of four
-reads low and the latch stays undecided for microseconds. In five mismatch samples at tt one
-residual is 0.23 mV and one preamp saturates at the strobe. The cause is not isolated.
+**5.7 Wrong decisions at ff_cold and under mismatch.** At ff_cold one +33 mV decision of four
+read low and the latch stayed undecided for microseconds; it has decided right since the change of
+5.8. In five mismatch samples at tt one residual is 0.23 mV and one preamp saturates at the
+strobe: still open, its cause not isolated.
+
+**5.8 The whole-circuit transient stopped at the first strobe.** With the feedback PMOS of 5.3,
+the calibration bench stopped with 'timestep too small' at 263 us, as nd1 crossed the strobe
+inverter's threshold, under every option set tried: reltol 1e-3 and 1e-4, abstol, chgtol, trtol,
+itl4, maxord, trap, wire loads on the delay and latch nodes, and DEC cut from the logic. A 50 ns
+step limit, or rshunt = 1e12, passed that strobe and stopped at a later one. Removing both feedback
+PMOS let the whole calibration run. The feedback is gone: the release delay and the auto-zero
+phase now take squared-up copies of nd1b and relb from one more inverter each, so no reset gate
+falls slowly (the cause in 5.3). The same change put right the ff_cold decision of 5.7. A slower,
+current-limited latch first stage was also tried; it decided wrongly at ss_cold (kickback over the
+longer integration) and was not kept.
+
+**5.9 The comparator bench's operating point at ss_cold.** After the change above, the CMFB loop
+gain at ss_cold read -118 dB: the operating point had not converged (gmin and source stepping
+failed) and ngspice went on to the AC sweep with it. The bench now allows more operating-point
+iterations (itl1 = 1000, itl6 = 200), with which it converges.
 
 ## 6. Calibration logic and its co-simulation
 
