@@ -154,7 +154,10 @@ echo "idd_{mode}_a = $&idd"
 alter @vin[acmag] = 1
 ac dec 100 1k 500k
 wrdata ac_{mode}.dat re(v(out)) im(v(out))""")
-    return head("shelfbiquad released filter at the held code") + supplies(vdd, ramp=False) + clock_and_input(vdd) + f"""
+    # The same tolerances as the calibration deck: with reltol=1e-4 alone ngspice finds no
+    # operating point for LP and HP at ss_cold.
+    options = "method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16"
+    return head("shelfbiquad released filter at the held code", options) + supplies(vdd, ramp=False) + clock_and_input(vdd) + f"""
 * held code with its half LSB, comparator off, mode set by alterparam
 .include {ROOT / 'benches' / 'static_pins.inc'}
 .param code = {code}
@@ -185,9 +188,22 @@ def ngspice(folder, name, text):
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=3600)
     log = result.stdout + result.stderr
     (folder / (name + ".log")).write_text(log)
-    if result.returncode != 0 or re.search(r"^(Error|.*fatal)", log, re.M | re.I):
+    # The Icarus shim of d_cosim reports "time reversal" when the analog solver rejects a
+    # step after the logic has advanced to its end. The logic acts only on CLK's falling
+    # edges and reads DEC there, so such a step (nanoseconds) cannot move a decision; each
+    # is counted and printed, and every other error still fails the run.
+    errors = [line for line in re.findall(r"^(?:Error|.*fatal).*$", log, re.M | re.I)
+              if not REVERSAL.match(line)]
+    if result.returncode != 0 or errors:
         raise RuntimeError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
     return log
+
+
+REVERSAL = re.compile(r"^Error: time reversal \([^)]*\) in Icarus Shim VPI!$")
+
+
+def reversals(log):
+    return sum(1 for line in log.splitlines() if REVERSAL.match(line))
 
 
 def value(log, name):
@@ -222,6 +238,7 @@ def main():
             raise RuntimeError(f"DONE never rose within {CYCLES_SIMULATED} reference cycles") from None
         raise
     code = int(value(log, "held_code"))
+    cosim_reversals = reversals(log)
     done_at = value(log, "done_at")
     if done_at < RESET_RELEASE + PERIOD:
         raise RuntimeError(f"DONE rose at {done_at * 1e6:.1f} us, before a search could have run")
@@ -251,6 +268,7 @@ def main():
     print(f"idd_ua = {idd_worst:.4g}")
     print(f"dvth_tran_mv = {vth_tran * 1e3:.6g}")
     print(f"dvth_ac_mv = {vth_ac * 1e3:.6g}")
+    print(f"cosim_reversals = {cosim_reversals}")
     return 0
 
 

@@ -73,7 +73,39 @@ enable to DONE.
 
 ## 4. Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistors with junction areas and estimated wire
+loads; nothing is drawn or extracted yet, and no model exists yet), made by one `signoff run
+signoff/shelfbiquad.toml` of this tree on 2026-12-25, except where the run column names
+`signoff sim` at one corner. "All corners" are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot
+(1.08 V, 70 C), ff_cold (1.32 V, 0 C) and ff_hot (1.32 V, 70 C). Rows marked open are in
+signoff/pending with their reasons.
+
+| figure | specification | value | run | state |
+| --- | --- | --- | --- | --- |
+| released LP fp after calibration, tt | 19 to 21 kHz | 19.96 kHz (code 23) | cal bench, schematic | met |
+| released LP fp after calibration | 19 to 21 kHz, all corners | 19.34 (ff_hot) to 20.08 kHz (ss_cold) | cal bench, schematic | met |
+| fp after calibration, mismatch | 19 to 21 kHz, 10 samples | 11.06 to 20.83 kHz where measured; 4 samples gave no value | cal bench, schematic | open |
+| Qp after calibration | 0.601 to 0.813 | 0.682 to 0.714 | cal bench, schematic | met |
+| mode shape error, worst mode | at most 1 dB | 1.33 to 2.09 dB (HP worst; LP at most 0.75 dB) | cal bench, schematic | open |
+| supply current, worst mode, other corners | (set at tt only) | 4.78 (ss_cold) to 6.11 uA (ff_hot) | cal bench, schematic | - |
+| supply current, worst mode, tt | at most 12 uA (stretch 6) | 5.07 uA | cal bench, schematic | met |
+| cycles from reset release to DONE | at most 32 | 21.7 at every corner | cal bench, schematic | met |
+| BR notch depth at the typical code | at least 20 dB | 35.8 to 38.6 dB at four corners; ss_cold: no value | br bench, schematic | open |
+| BR notch frequency | within 5% of fp | 3.1 to 4.5% at four corners; ss_cold: no value | br bench, schematic | open |
+| BR depth and notch, mismatch | 20 samples | 6 of 20 without a stable pole pair | br bench, schematic | open |
+| LP THD, 30 mVpp at 5 kHz, tt | at most 1% | 0.55% | thd bench, schematic | met |
+| LP output noise, 10 Hz to 200 kHz, tt | at most 200 uVrms | 502.8 (27 C), 435.5 (70 C) | noise bench (.noise), schematic | open |
+| OTA common-mode room | at least 50 mV | 219 mV (ss_cold) | ota bench, schematic | met |
+| conveyor X loop phase margin | at least 60 deg | 89.7 deg (ff_cold) | conveyor bench, schematic | met |
+| least margin of the other loops | at least 60 deg | 64.5 deg (ff_cold) | loops bench, schematic | met |
+| DAC range: code 0, code 63 over nominal | at most 0.6; at least 1.7 | 0.538 (ff_hot); 1.840 (ss_cold) | dac bench, schematic | met |
+| DAC least step | monotonic | 0.92 LSB (ff_hot) | dac bench, schematic | met |
+| detector residual offset; sign at +-0.5% of fp | at most 0.2 mV; right | 0.097 mV (ff_hot); right at all corners | comparator bench, schematic | met |
+| logic bench; reset test | 0 failed checks; 0 unknown outputs | 0; 0 | logic bench, Icarus | met |
+| model fp against transistors | within 3% | not built | - | open |
+| logic through the OpenROAD flow | routed, no negative slack | not built | - | open |
+
+CI time: CI_TIME on this machine (8 cores); the whole `signoff run` took 27 minutes here.
 
 ## 5. Use
 

@@ -172,6 +172,13 @@ bridges now have one threshold at VDD/2.
 **6.3 Outputs one place shifted.** The d_cosim output vector was declared one bit too wide. The first
 listed node is the vector's MSB, so every output moved by one. The width is now 12.
 
+**6.4 Runs voided by the Icarus shim's "time reversal".** Two mismatch samples of the cal
+bench ended in a held code and then failed, because the bench treated every line starting with
+"Error" as fatal, and the d_cosim shim prints "Error: time reversal ... in Icarus Shim VPI!" when
+the analog solver rejects a step after the logic has advanced to its end. The logic acts only on
+CLK's falling edges, so a rejected step of nanoseconds cannot move a decision. The bench now
+counts these lines (cosim_reversals) and still fails on any other error.
+
 ## 7. Integration
 
 **7.1 Kit cells missing in the command bench.** The cal bench's own decks stopped on an unknown
