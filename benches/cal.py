@@ -152,7 +152,7 @@ tran 0.5u {IDD_SETTLE + IDD_WINDOW}
 meas tran idd avg i(vdd) from={IDD_SETTLE} to={IDD_SETTLE + IDD_WINDOW}
 echo "idd_{mode}_a = $&idd"
 alter @vin[acmag] = 1
-ac dec 100 1k 500k
+ac dec 100 100 1meg
 wrdata ac_{mode}.dat re(v(out)) im(v(out))""")
     # The same tolerances as the calibration deck: with reltol=1e-4 alone ngspice finds no
     # operating point for LP and HP at ss_cold.

@@ -10,7 +10,7 @@ Implemented by Advanced CMOS Active Elements" (SMACD 2018), built here from subt
 
 This is a first cut on transistors: every analog block and the calibration logic exist and run
 together in ngspice, and the whole circuit calibrates at the typical corner. Several rows of the
-specification are still open. Section 4 lists every figure with its run, and signoff/pending lists
+specification are still open. Section 2 lists every figure with its run, and signoff/pending lists
 what is open and why.
 
 ## 1. Block diagram
@@ -43,42 +43,14 @@ with gains Ba = I6/I4 and Bb = I5/I4. CC1 and CC2 with C1 and C2 form the two-in
 CC3 and the gated outputs of CC1 and CC2 sum the low-pass, band-pass and high-pass terms into
 R_out. Then fp = sqrt(B2a/(RX1 RX2 C1 C2))/(2 pi) and Qp = sqrt(B2a RX1 C1/(RX2 C2)).
 
-## 2. Pins
-
-The pins of sbq_top are listed below.
-
-| pin            | kind        | function                                                             |
-| -------------- | ----------- | -------------------------------------------------------------------- |
-| VDD, VSS       | supply      | 1.08 to 1.32 V                                                       |
-| IN             | analog in   | filter input, centred on VDD/2                                       |
-| OUT            | analog out  | filter output across R_out, for a load of at most 50 fF              |
-| IREF           | analog      | 100 nA reference current, sunk from the pin                          |
-| CLK            | digital in  | 20 kHz reference clock, edges at the zero crossings of the excitation |
-| RST_N          | digital in  | power-on reset: search idle, DONE low, code 24                       |
-| EN             | digital in  | high starts calibration (a level); low stops it and restores the last completed code |
-| MODE[2:0]      | digital in  | [B1a B2b B3a]: 001 LP, 100 HP, 010 iBP, 101 BR, 111 AP                |
-| DONE           | digital out | high while a completed code is in use                                |
-| CODE[5:0]      | digital out | code in use                                                          |
-
-## 3. Calibration
-
-While calibrating, the logic forces inverting band-pass and enables the detector. The chip's
-excitation drives IN with a 20 kHz sine of 15 mV peak through 10 kohm, phase-locked to CLK. At fp
-the output is the inverted input and its zero crossings fall on the clock edges. The detector
-auto-zeroes at each falling edge and compares the output's change at the next rising edge, so
-the filter's and its own offsets cancel and the sign shows on which side of 20 kHz fp lies. After
-6 cycles of settling, a successive-approximation search sets one bit every two cycles. At the end
-the code is held with half an LSB added, DONE rises and the mode pins take over: 19 cycles from
-enable to DONE.
-
-## 4. Results
+## 2. Results
 
 Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads; nothing is drawn or extracted yet, and no model exists yet), made by one `signoff run
-signoff/shelfbiquad.toml` of this tree on 2026-12-25, except where the run column names
-`signoff sim` at one corner. "All corners" are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot
-(1.08 V, 70 C), ff_cold (1.32 V, 0 C) and ff_hot (1.32 V, 70 C). Rows marked open are in
-signoff/pending with their reasons.
+loads; nothing is drawn or extracted yet, and no model exists yet), made by `.ci/run` on a clean
+clone, whose `signoff run signoff/shelfbiquad.toml` ran every bench at every corner of the
+limits file and the mismatch runs at tt, on 2026-12-25. "All corners" are tt (1.2 V, 27 C),
+ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 70 C), ff_cold (1.32 V, 0 C) and ff_hot (1.32 V, 70 C).
+Rows marked open are in signoff/pending with their reasons.
 
 | figure | specification | value | run | state |
 | --- | --- | --- | --- | --- |
@@ -105,7 +77,41 @@ signoff/pending with their reasons.
 | model fp against transistors | within 3% | not built | - | open |
 | logic through the OpenROAD flow | routed, no negative slack | not built | - | open |
 
+![sbq_top calibrating at tt, then the five released modes](docs/cal_tt.png)
+
+The plot is from the cal bench at tt on the schematic (`make demo`, which runs `signoff sim` of
+that bench alone): OUT and the code during the search, then the AC response of each mode at the
+held code 23.
+
 CI time: CI_TIME on this machine (8 cores); the whole `signoff run` took 27 minutes here.
+
+## 3. Pins
+
+The pins of sbq_top are listed below.
+
+| pin            | kind        | function                                                             |
+| -------------- | ----------- | -------------------------------------------------------------------- |
+| VDD, VSS       | supply      | 1.08 to 1.32 V                                                       |
+| IN             | analog in   | filter input, centred on VDD/2                                       |
+| OUT            | analog out  | filter output across R_out, for a load of at most 50 fF              |
+| IREF           | analog      | 100 nA reference current, sunk from the pin                          |
+| CLK            | digital in  | 20 kHz reference clock, edges at the zero crossings of the excitation |
+| RST_N          | digital in  | power-on reset: search idle, DONE low, code 24                       |
+| EN             | digital in  | high starts calibration (a level); low stops it and restores the last completed code |
+| MODE[2:0]      | digital in  | [B1a B2b B3a]: 001 LP, 100 HP, 010 iBP, 101 BR, 111 AP                |
+| DONE           | digital out | high while a completed code is in use                                |
+| CODE[5:0]      | digital out | code in use                                                          |
+
+## 4. Calibration
+
+While calibrating, the logic forces inverting band-pass and enables the detector. The chip's
+excitation drives IN with a 20 kHz sine of 15 mV peak through 10 kohm, phase-locked to CLK. At fp
+the output is the inverted input and its zero crossings fall on the clock edges. The detector
+auto-zeroes at each falling edge and compares the output's change at the next rising edge, so
+the filter's and its own offsets cancel and the sign shows on which side of 20 kHz fp lies. After
+6 cycles of settling, a successive-approximation search sets one bit every two cycles. At the end
+the code is held with half an LSB added, DONE rises and the mode pins take over: 19 cycles from
+enable to DONE.
 
 ## 5. Use
 

@@ -184,3 +184,12 @@ counts these lines (cosim_reversals) and still fails on any other error.
 **7.1 Kit cells missing in the command bench.** The cal bench's own decks stopped on an unknown
 sg13g2_buf_1, because the sign-off netlist holds only the listed cells. The decks now include the
 kit's standard-cell netlist.
+
+**7.2 Open: HP misses its shape by 1.3 to 2.1 dB.** After calibration every mode but HP is within
+1 dB at tt (LP 0.64, iBP 1.03, BR 0.68, AP 0.38 dB; cal bench, schematic). HP lies 1.6 dB below
+the ideal shape at fp/4, 1.1 dB at fp/2 and at fp, and 9.5 dB at fp/10: the response of a
+numerator s^2 + e w0^2 with e near 0.007, a zero near fp/12: the low-pass term is not cancelled
+exactly at OUT. Two causes fit and neither is tested yet: a low-pass DC gain from IN to V2 short
+of 1 through the finite output resistance on the integrating nodes (the OTAs' PMOS output
+mirrors are not cascoded), and the conveyors' current gains of 0.993 (conveyor bench, iz1_ix and
+iz2_ix). Not fixed yet.
