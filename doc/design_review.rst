@@ -5,8 +5,8 @@ shelfbiquad design review of the plan
 The plan was reviewed twice against the specification before circuit work, by reading alone.
 Each case below was worked through by hand, with the plan's own equations and the kit's corner
 sections. The table gives the failing case, its severity, the fix taken (or the reason for none)
-and the test or run that covers it. The figures that these tests give today are kept in
-docs/review.md.
+and the test or run that covers it. The figures that these tests give today are kept in the
+project's review table, "shelfbiquad review table".
 
 First review
 ============

@@ -56,15 +56,15 @@ Rows marked open are in signoff/pending with their reasons.
 | --- | --- | --- | --- | --- |
 | released LP fp after calibration, tt | 19 to 21 kHz | 19.96 kHz (code 23) | cal bench, schematic | met |
 | released LP fp after calibration | 19 to 21 kHz, all corners | 19.34 (ff_hot) to 20.08 kHz (ss_cold) | cal bench, schematic | met |
-| fp after calibration, mismatch | 19 to 21 kHz, 10 samples | 11.06 to 20.83 kHz where measured; 4 samples gave no value | cal bench, schematic | open |
-| Qp after calibration | 0.601 to 0.813 | 0.682 to 0.714 | cal bench, schematic | met |
+| fp after calibration, mismatch | 19 to 21 kHz, 10 samples | 8.34 to 20.83 kHz in 9 samples (3 inside); 1 sample without a stable pole pair | cal bench, schematic | open |
+| Qp after calibration | 0.601 to 0.813 | 0.682 to 0.713 | cal bench, schematic | met |
 | mode shape error, worst mode | at most 1 dB | 1.33 to 2.09 dB (HP worst; LP at most 0.75 dB) | cal bench, schematic | open |
 | supply current, worst mode, other corners | (set at tt only) | 4.78 (ss_cold) to 6.11 uA (ff_hot) | cal bench, schematic | - |
 | supply current, worst mode, tt | at most 12 uA (stretch 6) | 5.07 uA | cal bench, schematic | met |
 | cycles from reset release to DONE | at most 32 | 21.7 at every corner | cal bench, schematic | met |
 | BR notch depth at the typical code | at least 20 dB | 35.8 to 38.6 dB at four corners; ss_cold: no value | br bench, schematic | open |
 | BR notch frequency | within 5% of fp | 3.1 to 4.5% at four corners; ss_cold: no value | br bench, schematic | open |
-| BR depth and notch, mismatch | 20 samples | 6 of 20 without a stable pole pair | br bench, schematic | open |
+| BR depth and notch, mismatch | 20 samples | 6 of 20 without a stable pole pair, 3 under 20 dB; notch -39% to +21% | br bench, schematic | open |
 | LP THD, 30 mVpp at 5 kHz, tt | at most 1% | 0.55% | thd bench, schematic | met |
 | LP output noise, 10 Hz to 200 kHz, tt | at most 200 uVrms | 502.8 (27 C), 435.5 (70 C) | noise bench (.noise), schematic | open |
 | OTA common-mode room | at least 50 mV | 219 mV (ss_cold) | ota bench, schematic | met |
@@ -83,7 +83,8 @@ The plot is from the cal bench at tt on the schematic (`make demo`, which runs `
 that bench alone): OUT and the code during the search, then the AC response of each mode at the
 held code 23.
 
-CI time: CI_TIME on this machine (8 cores); the whole `signoff run` took 27 minutes here.
+CI time: 1510 s (25 minutes) for the whole of `.ci/run` on a clean clone, on 8 cores; the
+sign-off run is nearly all of it. A run on two cores has not been timed.
 
 ## 3. Pins
 
