@@ -36,6 +36,11 @@ CYCLES_SIMULATED = 36
 IDD_SETTLE = 250e-6
 IDD_WINDOW = 100e-6
 
+# Tolerances of both decks. With reltol=1e-4 alone the released-filter deck finds no
+# operating point for LP and HP at ss_cold; these find it, and the calibration transient
+# runs through every strobe with them.
+TOLERANCES = "method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16"
+
 # Threshold shift drawn for this device, printed by both decks to show one mismatch draw
 PROBE = "xbq.xcc1.x3.xm1.nsg13_lv_nmos"
 
@@ -56,11 +61,11 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def head(title, options="method=gear reltol=1e-4"):
+def head(title):
     includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
                 f".include {STDCELLS}"]
     includes += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in LEVELS]
-    return "\n".join([title, *includes, f".option {options}", ""])
+    return "\n".join([title, *includes, f".option {TOLERANCES}", ""])
 
 
 def supplies(vdd, ramp):
@@ -89,10 +94,7 @@ rclk   clk_s clk 1k
 
 def tran_deck(vdd):
     stop = FIRST_RISE + CYCLES_SIMULATED * PERIOD
-    # The whole-circuit transient stalls on 'timestep too small' at the latch strobes with
-    # reltol=1e-4; tighter abstol and chgtol with reltol=1e-3 run through and finish in minutes.
-    options = "method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16"
-    return head("shelfbiquad calibration from a supply ramp", options) + supplies(vdd, ramp=True) + clock_and_input(vdd) + f"""
+    return head("shelfbiquad calibration from a supply ramp") + supplies(vdd, ramp=True) + clock_and_input(vdd) + f"""
 * power-on reset and enable, LP selected
 vrst   rst_s 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 1e-6} {vdd})
 rrst   rst_s rst_n 1k
@@ -154,10 +156,7 @@ echo "idd_{mode}_a = $&idd"
 alter @vin[acmag] = 1
 ac dec 100 100 1meg
 wrdata ac_{mode}.dat re(v(out)) im(v(out))""")
-    # The same tolerances as the calibration deck: with reltol=1e-4 alone ngspice finds no
-    # operating point for LP and HP at ss_cold.
-    options = "method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16"
-    return head("shelfbiquad released filter at the held code", options) + supplies(vdd, ramp=False) + clock_and_input(vdd) + f"""
+    return head("shelfbiquad released filter at the held code") + supplies(vdd, ramp=False) + clock_and_input(vdd) + f"""
 * held code with its half LSB, comparator off, mode set by alterparam
 .include {ROOT / 'benches' / 'static_pins.inc'}
 .param code = {code}
@@ -170,9 +169,7 @@ wrdata ac_{mode}.dat re(v(out)) im(v(out))""")
 xdut   in out iref clk code0 code1 code2 code3 code4 code5 half en_b1a en_b2b en_b3a cmp_en dec vdd vss sbq_analog
 xpins  code0 code1 code2 code3 code4 code5 half en_b1a en_b2b en_b3a cmp_en vdd vss bench_static_pins
 
-* operating point: the solver starts with the signal nodes at mid-supply, where the
-* filter works; without it ngspice finds no operating point at some cold corners
-.nodeset v(xdut.vcm)={{vdd/2}} v(xdut.xbq.v1)={{vdd/2}} v(xdut.xbq.v2)={{vdd/2}} v(out)={{vdd/2}}
+.include {ROOT / 'benches' / 'operating_point.inc'}
 
 .control
 save v(out) i(vdd)

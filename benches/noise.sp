@@ -30,9 +30,7 @@ vclk   clk   0   0
 xdut   in out iref clk code0 code1 code2 code3 code4 code5 half en_b1a en_b2b en_b3a cmp_en dec vdd vss sbq_analog
 xpins  code0 code1 code2 code3 code4 code5 half en_b1a en_b2b en_b3a cmp_en vdd vss bench_static_pins
 
-* operating point: start the solver with the signal nodes at mid-supply, where the
-* filter works; without it ngspice finds no operating point at some cold corners
-.nodeset v(xdut.vcm)={vdd/2} v(xdut.xbq.v1)={vdd/2} v(xdut.xbq.v2)={vdd/2} v(out)={vdd/2}
+.include benches/operating_point.inc
 
 .control
 * the last argument prints each noise source's integrated share, which post reads

@@ -121,8 +121,8 @@ switches are T-switches whose middle node is held at VCM while open.
 **5.3 The release delay never fired at ff_hot.** Residual 0.42 mV, wrong sign and 39 dB of gain all
 came from auto-zero and sampling never closing again after the first cycle. The delay's reset NMOS
 sat slightly on while its gate fell slowly, and at ff_hot it sank more than the 6 nA charging
-current. Both delay resets are now minimum size, and a PMOS feeds back from each delay's output so
-that each ramp ends in a clean edge.
+current. Both delay resets are now minimum size, and a PMOS fed back from each delay's output so
+that each ramp ended in a clean edge (that feedback was replaced since, see 5.8).
 
 **5.4 Off current 88 nA at ff_hot.** A census of every device's current found the preamp's
 output pull-ups leaking into its off output switches (28 nA), long logic NMOS (2 to 3.4 nA each),
