@@ -45,5 +45,18 @@ typical-code: setup
 	$(SIM) cal --corner tt --samples 0
 	$(PYTHON) scripts/typical_code.py build/signoff/shelfbiquad.sim.cal/spec/cal/tt benches/typical_code.inc
 
+# ---- layout -------------------------------------------------------------------
+
+.PHONY: gds
+gds: build/gds/sbq_conveyor.gds
+
+build/gds/sbq_conveyor.gds: layout/sbq_conveyor.tcl
+	@test -f "$(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" || { echo "no Magic set-up of ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
+	mkdir -p $(dir $@)
+	rm -f $@
+	SBQ_GDS=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/sbq_conveyor.tcl </dev/null >build/gds/sbq_conveyor.log 2>&1 || true
+	@test -s $@ || { tail -20 build/gds/sbq_conveyor.log >&2; echo "layout/sbq_conveyor.tcl wrote no GDS" >&2; exit 1; }
+
 clean:
 	rm -rf build

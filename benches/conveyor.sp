@@ -13,16 +13,17 @@ iref  pbs  0    100n
 rref  pb   pbs  10k
 xbias pb   nba  nbk  vdd  0  sbq_bias
 
-* Ibias2 line at 60 nA from PB, standing in for one DAC output
-xpx   nbx  pb   vdd  vdd  sg13_lv_pmos w=4.8u l=8u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u
-xnx   nbx  nbx  sx   0    sg13_lv_nmos w=1u   l=8u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+* Ibias2 line at 120 nA from PB, standing in for one DAC output at the nominal code
+xpx   nbx  pb   vdd  vdd  sg13_lv_pmos w=9.6u l=8u ng=1 as=3.26p ad=3.26p ps=19.88u pd=19.88u
+xnx   nbx  nbx  mx   0    sg13_lv_nmos w=2u   l=8u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xnx2  mx   nbx  sx   0    sg13_lv_nmos w=2u   l=8u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xsx   sx   vdd  0    0    sg13_lv_nmos w=1u   l=1u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ---- X loop, wired as CC1: C1 from X to VSS, Y1 driven through 10 kohm
 vy    ys   vcm  dc 0 ac 1
 ry    y1   ys   10k
 xl    y1 vcm xl zl1 zl1c zl2 zl2c vcm nba nbx nba nba nba 0 vdd vdd 0 vdd 0 sbq_conveyor
-xc1   xl   0    cap_cmim w=59u l=59u
+xc1   xl   0    cap_cmim w=60.4u l=60.4u
 xcx   xl   0    cparasitic c=50f
 vzl1  zl1  vcm  0
 vzl1c zl1c vcm  0
@@ -44,6 +45,15 @@ vzo1  zo1  vcm  0
 vzo1c zo1c vcm  0
 vzo2  zo2  vcm  0
 vzo2c zo2c vcm  0
+
+* ---- open-loop lag: Y1 driven, X at VCM, as CC2 and CC3 are wired
+vyh   yh   vcm  dc 0 ac 0
+vxh   xh   vcm  0
+xh    yh vcm xh zh1 zh1c zh2 zh2c vcm nba nbx nba nba nba vdd 0 vdd 0 vdd 0 sbq_conveyor
+vzh1  zh1  vcm  0
+vzh1c zh1c vcm  0
+vzh2  zh2  vcm  0
+vzh2c zh2c vcm  0
 
 .control
 set num_threads=1
@@ -85,6 +95,25 @@ echo "iz1_ix = $&iz1_ix"
 echo "iz2_ix = $&iz2_ix"
 echo "iz1c_ix = $&iz1c_ix"
 echo "iz2c_ix = $&iz2c_ix"
+
+* open-loop lag at 20 kHz against 100 Hz, of X's current and of Z1 and Z2
+alter @vyh[acmag] = 1
+alter @vy[acmag] = 0
+ac dec 100 100 100k
+let phx  = 180*cph(i(vxh))/pi
+let phz1 = 180*cph(i(vzh1))/pi
+let phz2 = 180*cph(i(vzh2))/pi
+meas ac phx20 find phx at=20k
+meas ac phz120 find phz1 at=20k
+meas ac phz220 find phz2 at=20k
+let lag_x_deg  = phx[0] - phx20
+let lag_z1_deg = phz1[0] - phz120
+let lag_z2_deg = phz2[0] - phz220
+echo "lag_x_deg = $&lag_x_deg"
+echo "lag_z1_deg = $&lag_z1_deg"
+echo "lag_z2_deg = $&lag_z2_deg"
+alter @vyh[acmag] = 0
+alter @vy[acmag] = 1
 
 * X loop: unity feedback, so T = H/(1 - H) with H = V(X)/V(A)
 ac dec 40 100 100meg

@@ -15,9 +15,10 @@ iref   pbs   0     100n
 rref   pb    pbs   10k
 xbias  pb    nba   nbk  vdd 0 sbq_bias
 
-* Ibias2 line, 60 nA from PB, standing in for one DAC output
-xpx    nbx   pb    vdd  vdd sg13_lv_pmos w=4.8u l=8u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u
-xnx    nbx   nbx   sx   0   sg13_lv_nmos w=1u   l=8u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+* Ibias2 line, 120 nA from PB, standing in for one DAC output at the nominal code
+xpx    nbx   pb    vdd  vdd sg13_lv_pmos w=9.6u l=8u ng=1 as=3.26p ad=3.26p ps=19.88u pd=19.88u
+xnx   nbx  nbx  mx   0    sg13_lv_nmos w=2u   l=8u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xnx2  mx   nbx  sx   0    sg13_lv_nmos w=2u   l=8u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xsx    sx    vdd   0    0   sg13_lv_nmos w=1u   l=1u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ---- OTA2 on node A, 50 nA line, loaded by OTA1's output and OTA3's input
@@ -27,7 +28,7 @@ xa3    a1    xa1   xa1  ba1  nbx vdd 0 vdd 0 sbq_ota
 vxa1   xa1   vcm   0
 vba1   ba1   vcm   0
 xcwa1  a1    0     cparasitic c=10f
-xcca1  a1    vcm   cap_cmim w=9u l=9u
+xcca1  a1    vcm   cap_cmim w=28u l=28u
 la1    a1    ai1   1g
 ca1    ai1   ta1   1
 vta1   ta1   0     dc 0 ac 0
@@ -39,7 +40,7 @@ xk3    a2    xa2   xa2  ba2  nbx vdd 0 vdd 0 sbq_ota
 vxa2   xa2   vcm   0
 vba2   ba2   vcm   0
 xcwa2  a2    0     cparasitic c=10f
-xcca2  a2    vcm   cap_cmim w=9u l=9u
+xcca2  a2    vcm   cap_cmim w=28u l=28u
 la2    a2    ai2   1g
 ca2    ai2   ta2   1
 vta2   ta2   0     dc 0 ac 0
@@ -55,10 +56,26 @@ vzb6c  zb6c  vcm   0
 vzb5   zb5   vcm   0
 vzb5c  zb5c  vcm   0
 xcwb1  b1    0     cparasitic c=10f
-xccb1  b1    0     cap_cmim w=6u l=6u
+xccb1  b1    0     cap_cmim w=26u l=26u
 lb1    b1    bi1   1g
 cb1    bi1   tb1   1
 vtb1   tb1   0     dc 0 ac 0
+
+* ---- OTA4 of CC3 on node B, 200 nA line, OTA3 on Ibias2 x 2
+xb3k   vcm   vcm   xb3ko b2   nbx vdd 0 vdd 0 sbq_ota
+xb4k   vcm   bi2   b2   0    nbk vdd 0 vdd 0 sbq_ota
+xb6k   vcm   b2    zb6k zb6kc nba vdd 0 vdd 0 sbq_ota
+xb5k   b2    vcm   zb5k zb5kc nbk vdd 0 vdd 0 sbq_ota
+vxb3k  xb3ko vcm   0
+vzb6k  zb6k  vcm   0
+vzb6kc zb6kc vcm   0
+vzb5k  zb5k  vcm   0
+vzb5kc zb5kc vcm   0
+xcwb2  b2    0     cparasitic c=10f
+xccb2  b2    0     cap_cmim w=26u l=26u
+lb2    b2    bi2   1g
+cb2    bi2   tb2   1
+vtb2   tb2   0     dc 0 ac 0
 
 * ---- VCM follower, read through its divider node
 xvcm   vcmo  pb    vdd  0    sbq_vcm
@@ -129,6 +146,20 @@ if pm < pm_min_deg
 end
 
 alter @vtb1[acmag] = 0
+alter @vtb2[acmag] = 1
+ac dec 40 1k 1g
+let t = -v(b2)/v(bi2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tdb=0 fall=1
+meas ac phc find tph at=fc
+let pm = 180 + phc
+echo "pm_b2_deg = $&pm"
+if pm < pm_min_deg
+  let pm_min_deg = pm
+end
+
+alter @vtb2[acmag] = 0
 alter @vtcm[acmag] = 1
 ac dec 40 1k 1g
 let t = -v(cvc)/v(cvg)

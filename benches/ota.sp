@@ -12,12 +12,14 @@ iref  pbs  0    100n
 rref  pb   pbs  10k
 xbias pb   nba  nbk  vdd  0  sbq_bias
 
-* OTA3 lines from PB, scaled units: 60 nA nominal Ibias2, 110 nA near the top code
-xp60  nb60  pb  vdd  vdd  sg13_lv_pmos w=4.8u l=8u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u
-xn60  nb60  nb60 s60 0    sg13_lv_nmos w=1u   l=8u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+* OTA3 lines from PB, scaled units: 120 nA nominal Ibias2, 220 nA near the top code
+xp60  nb60  pb  vdd  vdd  sg13_lv_pmos w=9.6u l=8u ng=1 as=3.26p ad=3.26p ps=19.88u pd=19.88u
+xn60  nb60  nb60 m60 0    sg13_lv_nmos w=2u   l=8u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xn60b m60   nb60 s60 0    sg13_lv_nmos w=2u   l=8u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xs60  s60   vdd  0   0    sg13_lv_nmos w=1u   l=1u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xp110 nb110 pb  vdd  vdd  sg13_lv_pmos w=8.8u l=8u ng=1 as=2.99p ad=2.99p ps=18.28u pd=18.28u
-xn110 nb110 nb110 s110 0  sg13_lv_nmos w=1u   l=8u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xp110 nb110 pb  vdd  vdd  sg13_lv_pmos w=17.6u l=8u ng=1 as=5.98p ad=5.98p ps=36.28u pd=36.28u
+xn110 nb110 nb110 m110 0  sg13_lv_nmos w=2u   l=8u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xn110b m110 nb110 s110 0  sg13_lv_nmos w=2u   l=8u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xs110 s110  vdd  0   0    sg13_lv_nmos w=1u   l=1u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * inputs: common mode vc, differential +-vd/2

@@ -4,6 +4,9 @@
 * The biquad is the first instance: benches that drive this level directly
 * then draw the same mismatch for it as sbq_top, whose first instance this is.
 
+* The lag replica ahead of the detector is a level of its own, read from here.
+.include sbq_lagrep.spice
+
 .subckt sbq_analog IN OUT IREF CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HALF
 + EN_B1A EN_B2B EN_B3A CMP_EN DEC VDD VSS
 
@@ -20,6 +23,9 @@ xdac   IREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 HALF I2A I2B I2C VDD VSS sbq_dac
 xvcm   VCM IREF VDD VSS sbq_vcm
 
 * calibration detector
-xcmp   OUT VCM CLK CMP_EN DEC IREF VDD VSS sbq_comparator
+* the detector samples OUT through the replica of the low-pass output's lag
+xlag   OUT CIN NBK CMP_EN VDD VSS sbq_lagrep
+
+xcmp   CIN VCM CLK CMP_EN DEC IREF VDD VSS sbq_comparator
 
 .ends sbq_analog

@@ -7,11 +7,14 @@
 .subckt sbq_biquad IN OUT VCM I2A I2B I2C EN_B1A EN_B2B EN_B3A NBA NBK VDD VSS
 
 * Ibias2 diodes, tail replicas fed by the DAC
-xna   I2A  I2A  sa   VSS  sg13_lv_nmos w=1u   l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xna   I2A  I2A  ma   VSS  sg13_lv_nmos w=1u   l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xna2  ma   I2A  sa   VSS  sg13_lv_nmos w=1u   l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsa   sa   VDD  VSS  VSS  sg13_lv_nmos w=1u   l=1u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnb   I2B  I2B  sb   VSS  sg13_lv_nmos w=1u   l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnb   I2B  I2B  mb   VSS  sg13_lv_nmos w=1u   l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnb2  mb   I2B  sb   VSS  sg13_lv_nmos w=1u   l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsb   sb   VDD  VSS  VSS  sg13_lv_nmos w=1u   l=1u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnc   I2C  I2C  sc   VSS  sg13_lv_nmos w=1u   l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnc   I2C  I2C  mc   VSS  sg13_lv_nmos w=1u   l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnc2  mc   I2C  sc   VSS  sg13_lv_nmos w=1u   l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsc   sc   VDD  VSS  VSS  sg13_lv_nmos w=1u   l=1u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * enable complements, long channels for low leakage
@@ -29,18 +32,18 @@ xcc1  IN   V2   V1   OUT  VCM  VSS  VSS  VCM NBA I2A NBA NBA NBA VSS VDD EN_B1A 
 xcc2  V1   VCM  VCM  V2   VCM  OUT  VCM  VCM NBA I2B NBA NBA NBA EN_B2B en2b VDD VSS VDD VSS sbq_conveyor
 
 * CC3: chain at four times Ibias2 for noise; Z2 at Bb3 = 1 returns X3's current
-xcc3  V2   VCM  VCM  OUT  VCM  VCM  VSS  VCM NBK I2C NBA NBA NBA VDD VSS EN_B3A en3b VDD VSS sbq_conveyor
+xcc3  V2   VCM  VCM  OUT  VCM  VCM  VSS  VCM NBK I2C NBK NBK NBA VDD VSS EN_B3A en3b VDD VSS sbq_conveyor
 
 * C1 4.8 pF, C2 12.5 pF. Butterworth asks C2 = 2 C1; the extra 30% on C2
 * offsets the excess phase inside the loop (mirror poles and the compensated
 * A and B nodes of the conveyors, about 1-2 degrees each at fp), which lifts Qp.
 * C1 C2 is kept, so fp stays at the same code.
-xc1   V1   VSS  cap_cmim w=56.53u l=56.53u
-xc2   V2   VSS  cap_cmim w=91.32u l=91.32u
+xc1   V1   VSS  cap_cmim w=60.4u l=60.4u
+xc2   V2   VSS  cap_cmim w=138.5u l=138.5u
 
 * R_out = RX3 at nominal Ibias2 (0.99 Mohm, 610 squares); kept narrow so
 * that its own capacitance adds little to OUT
-xro   OUT  VCM  VSS  rhigh w=0.5u l=306u
+xro   OUT  VCM  VSS  rhigh w=0.5u l=153u
 
 * wire loads
 xcw1  V1   VSS  cparasitic c=50f

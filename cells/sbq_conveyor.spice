@@ -22,19 +22,20 @@ x4    VCM  B    B    VSS  NB4  VDD  VSS  VDD VSS sbq_ota
 x6    VCM  B    Z1   Z1C  NB6  EN6  EN6B VDD VSS sbq_ota
 x5    B    VCM  Z2   Z2C  NB5  EN5  EN5B VDD VSS sbq_ota
 
-* Compensation of the diode loops OTA2-A and OTA4-B: bare, their crossover
-* (gm/C, 4-15 MHz) sits on the OTA mirror poles (18-46 deg). The caps bring it
-* to 1-4 MHz, >= 65 deg at every corner. CA returns to Y1, an AC ground for the
+* Compensation of the diode loops OTA2-A and OTA4-B. The crossover gm/C of
+* each loop must sit well under the OTA's own mirror poles (0.4 and 1 MHz),
+* which lie on its INN-to-OUTP path. CA returns to Y1, an AC ground for the
 * loop: the current it feeds forward cancels the lag it would add from Y1 to A.
-* CC1's Y2 input, inside the filter loop, keeps that lag; C2/C1 absorbs it.
+* B cannot do the same: OTA3 hands B the opposite sign of A, so CB goes to VSS
+* and its pole, gm4/CB near 200 kHz on the 100 nA line, is the conveyor's main
+* lag at 20 kHz (about 3 of the 6 degrees from Y1 to Z1).
 
-* A: 123 fF, sized for CC3's 240 nA chain; over-damped on the 50 nA lines
-xca   A    Y1   cap_cmim w=9u l=9u
-* B: 55 fF, every B on the 50 nA line; about 1 deg lag at 20 kHz
-xcb   B    VSS  cap_cmim w=6u l=6u
+* A: 1.2 pF, 65 deg on CC3's 200 nA chain at ff_cold (loops bench)
+xca   A    Y1   cap_cmim w=28u l=28u
+* B: 1.0 pF, 63 deg on CC3's 200 nA line at ff_cold
+xcb   B    VSS  cap_cmim w=26u l=26u
 
-* wire loads
-xcwa  A    VSS  cparasitic c=10f
-xcwb  B    VSS  cparasitic c=10f
+* Drawn: every bench simulates the extracted layout, whose wiring
+* replaces estimated loads.
 
 .ends sbq_conveyor

@@ -1,0 +1,72 @@
+shelfbiquad open-loop lag and the calibration's zero
+* ==========================================================================
+* lag.sp                         where the detector's zero falls against fp
+* ==========================================================================
+* The detector holds the code at which OUT in iBP is in phase or in
+* antiphase with IN (OUT sampled at IN's zero crossings). With no excess
+* phase outside the filter loop that is fp itself. Lag in the open-loop
+* paths (V1 to OUT through CC2 in iBP, V2 to OUT through CC3 in LP) moves
+* that zero away from fp by about phi/(2 Qp). The deck writes iBP and LP at
+* the typical code; sbq.lag fits fp and Qp from LP and finds the zero.
+.include cells/sbq_conveyor.spice
+.include cells/sbq_biquad.spice
+.include cells/sbq_comparator.spice
+.include cells/sbq_analog.spice
+.include benches/static_pins.inc
+.include benches/typical_code.inc
+
+.param code = typical_code
+.param half = 1
+.param b1a  = 0
+.param b2b  = 1
+.param b3a  = 0
+.param cmp  = 0
+
+* supplies and reference
+vdd    vdd   0   {vdd}
+vss    vss   0   0
+iref   iref  0   100n
+
+* input through the source's 10 kohm, output on its 50 fF load
+vin    in_s  0   dc {vdd/2} ac 1
+rin    in_s  in  10k
+cout   out   vss 50f
+vclk   clk   0   0
+
+xdut   in out iref clk code0 code1 code2 code3 code4 code5 half en_b1a en_b2b en_b3a cmp_en dec vdd vss sbq_analog
+xpins  code0 code1 code2 code3 code4 code5 half en_b1a en_b2b en_b3a cmp_en vdd vss bench_static_pins
+
+* ---- the detector's path on its own: sbq_lagrep into an enabled detector ---
+* Its input is a gate, so a source at VDD/2 stands in for OUT's DC level; the
+* filter above keeps its detector off, so both operating points are the
+* released filter's and the calibrating detector's.
+vsrc2  src2  0   dc {vdd/2} ac 1
+vclk2  clk2  0   0
+vcmp2  cmp2  0   {vdd}
+xbias2 iref2 nba2 nbk2 vdd vss sbq_bias
+iref2  iref2 0   100n
+xrep2  src2  cin2 nbk2 cmp2 vdd vss sbq_lagrep
+xcmp2  cin2  vcm2 clk2 cmp2 dec2 iref2 vdd vss sbq_comparator
+vvcm2  vcm2  0   {vdd/2}
+
+.include benches/operating_point.inc
+
+.control
+set num_threads=1
+save v(out) v(cin2) v(src2)
+* Operating point from a 400 us transient that starts from zero with the
+* sources on (ngspice's optran), as the br deck takes it: Newton from the
+* nodeset alone finds a wrong state of the filter on this larger netlist.
+optran 0 0 0 0.1u 400u 0
+ac dec 200 2k 200k
+wrdata lag_ibp.dat re(v(out)) im(v(out))
+wrdata lag_rep.dat re(v(cin2)/v(src2)) im(v(cin2)/v(src2))
+alterparam b2b = 0
+alterparam b3a = 1
+reset
+optran 0 0 0 0.1u 400u 0
+ac dec 200 2k 200k
+wrdata lag_lp.dat re(v(out)) im(v(out))
+
+.endc
+.end
