@@ -24,7 +24,7 @@ build/.setup: requirements.txt
 
 demo: setup
 	$(SIM) cal --corner tt --samples 0
-	$(PYTHON) scripts/plot_cal.py build/signoff/shelfbiquad.sim.cal/spec/cal/tt docs/cal_tt.png
+	$(PYTHON) scripts/plot_cal.py build/signoff/shelfbiquad.sim.cal/spec/cal/tt doc/cal_tt.png
 
 # ---- tests ------------------------------------------------------------------
 

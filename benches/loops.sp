@@ -2,10 +2,11 @@ shelfbiquad feedback loops other than the conveyor's X follower
 * ==========================================================================
 * loops.sp                       phase margin of every other feedback loop
 * ==========================================================================
-* Loops: OTA2 on node A and OTA4 on node B of a conveyor at the 50 nA line,
-* OTA2 of CC3 at the 240 nA line, the VCM follower, and the comparator's
-* common-mode feedback. Each loop is opened by a 1 GH inductor and fed
-* through 1 F, or read from its closed follower as T = H/(1 - H).
+* Loops: OTA2 on node A and OTA4 on node B of the conveyor, biased as in CC1
+* and CC2 and as in CC3, the VCM follower, and the comparator's common-mode
+* feedback. The conveyor's and VCM's loops are read from their closed
+* followers as T = H/(1 - H); the CMFB loop is opened by a 1 GH inductor and
+* fed through 1 F.
 .include cells/sbq_comparator.spice
 
 * supplies and reference
@@ -15,67 +16,26 @@ iref   pbs   0     100n
 rref   pb    pbs   10k
 xbias  pb    nba   nbk  vdd 0 sbq_bias
 
-* Ibias2 line, 120 nA from PB, standing in for one DAC output at the nominal code
-xpx    nbx   pb    vdd  vdd sg13_lv_pmos w=9.6u l=8u ng=1 as=3.26p ad=3.26p ps=19.88u pd=19.88u
-xnx   nbx  nbx  mx   0    sg13_lv_nmos w=2u   l=8u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xnx2  mx   nbx  sx   0    sg13_lv_nmos w=2u   l=8u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-xsx    sx    vdd   0    0   sg13_lv_nmos w=1u   l=1u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-
-* ---- OTA2 on node A, 50 nA line, loaded by OTA1's output and OTA3's input
-xa1    vcm   vcm   a1   0    nba vdd 0 vdd 0 sbq_ota
-xa2    vcm   ai1   a1   0    nba vdd 0 vdd 0 sbq_ota
-xa3    a1    xa1   xa1  ba1  nbx vdd 0 vdd 0 sbq_ota
-vxa1   xa1   vcm   0
-vba1   ba1   vcm   0
-xcwa1  a1    0     cparasitic c=10f
-xcca1  a1    vcm   cap_cmim w=28u l=28u
-la1    a1    ai1   1g
-ca1    ai1   ta1   1
-vta1   ta1   0     dc 0 ac 0
-
-* ---- OTA2 of CC3 on node A, 240 nA line
-xk1    vcm   vcm   a2   0    nbk vdd 0 vdd 0 sbq_ota
-xk2    vcm   ai2   a2   0    nbk vdd 0 vdd 0 sbq_ota
-xk3    a2    xa2   xa2  ba2  nbx vdd 0 vdd 0 sbq_ota
-vxa2   xa2   vcm   0
-vba2   ba2   vcm   0
-xcwa2  a2    0     cparasitic c=10f
-xcca2  a2    vcm   cap_cmim w=28u l=28u
-la2    a2    ai2   1g
-ca2    ai2   ta2   1
-vta2   ta2   0     dc 0 ac 0
-
-* ---- OTA4 on node B, loaded by OTA3's OUTN and the inputs of OTA5 and OTA6
-xb3    vcm   vcm   xb3o b1   nbx vdd 0 vdd 0 sbq_ota
-xb4    vcm   bi1   b1   0    nba vdd 0 vdd 0 sbq_ota
-xb6    vcm   b1    zb6  zb6c nba vdd 0 vdd 0 sbq_ota
-xb5    b1    vcm   zb5  zb5c nba vdd 0 vdd 0 sbq_ota
-vxb3   xb3o  vcm   0
-vzb6   zb6   vcm   0
-vzb6c  zb6c  vcm   0
-vzb5   zb5   vcm   0
-vzb5c  zb5c  vcm   0
-xcwb1  b1    0     cparasitic c=10f
-xccb1  b1    0     cap_cmim w=26u l=26u
-lb1    b1    bi1   1g
-cb1    bi1   tb1   1
-vtb1   tb1   0     dc 0 ac 0
-
-* ---- OTA4 of CC3 on node B, 200 nA line, OTA3 on Ibias2 x 2
-xb3k   vcm   vcm   xb3ko b2   nbx vdd 0 vdd 0 sbq_ota
-xb4k   vcm   bi2   b2   0    nbk vdd 0 vdd 0 sbq_ota
-xb6k   vcm   b2    zb6k zb6kc nba vdd 0 vdd 0 sbq_ota
-xb5k   b2    vcm   zb5k zb5kc nbk vdd 0 vdd 0 sbq_ota
-vxb3k  xb3ko vcm   0
-vzb6k  zb6k  vcm   0
-vzb6kc zb6kc vcm   0
-vzb5k  zb5k  vcm   0
-vzb5kc zb5kc vcm   0
-xcwb2  b2    0     cparasitic c=10f
-xccb2  b2    0     cap_cmim w=26u l=26u
-lb2    b2    bi2   1g
-cb2    bi2   tb2   1
-vtb2   tb2   0     dc 0 ac 0
+* ---- the conveyor's own loops, on the conveyor itself ----------------------
+* OTA2 closes a loop on node A and OTA4 one on node B; both are followers of
+* the VCM pin (INP on VCM, INN and OUTP on the node). With the VCM pin driven
+* and Y1, Y2 and X held by their own sources, H = V(node)/V(VCM) = T/(1 + T)
+* for each: the differential pair hands INP and INN the same transconductance.
+* OTA3's tail is off (NBX low), so its OUTN does not feed A's motion into B;
+* its gate and drain still load the nodes. Instance xl1 is biased as CC1 and
+* CC2 (chain and B lines at NBA), xl3 as CC3 (chain, OTA4 and OTA5 at NBK).
+vcma   vcma  0     dc {vdd/2} ac 0
+vhold  vhold 0     {vdd/2}
+xl1    vhold vhold vhold zl1 zl1c zl2 zl2c vcma nba 0 nba nba nba vdd 0 vdd 0 vdd 0 sbq_conveyor
+xl3    vhold vhold vhold zl3 zl3c zl4 zl4c vcma nbk 0 nbk nbk nba vdd 0 vdd 0 vdd 0 sbq_conveyor
+vzl1   zl1   vhold 0
+vzl1c  zl1c  vhold 0
+vzl2   zl2   vhold 0
+vzl2c  zl2c  vhold 0
+vzl3   zl3   vhold 0
+vzl3c  zl3c  vhold 0
+vzl4   zl4   vhold 0
+vzl4c  zl4c  vhold 0
 
 * ---- VCM follower, read through its divider node
 xvcm   vcmo  pb    vdd  0    sbq_vcm
@@ -104,62 +64,55 @@ let pm_min_deg = 360
 
 * opened loops: T = -v(return)/v(injected), one source on at a time
 
-alter @vta1[acmag] = 1
+* conveyor loops: T = H/(1 - H) from the VCM pin to each node
+alter @vcma[acmag] = 1
 ac dec 40 1k 1g
-let t = -v(a1)/v(ai1)
+let h = v(xl1.a)/v(vcma)
+let t = h/(1 - h)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac fc when tdb=0 fall=1
 meas ac phc find tph at=fc
 let pm = 180 + phc
-echo "pm_a1_deg = $&pm"
+echo "pm_a_deg = $&pm"
 if pm < pm_min_deg
   let pm_min_deg = pm
 end
-
-alter @vta1[acmag] = 0
-alter @vta2[acmag] = 1
-ac dec 40 1k 1g
-let t = -v(a2)/v(ai2)
+let h = v(xl3.a)/v(vcma)
+let t = h/(1 - h)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac fc when tdb=0 fall=1
 meas ac phc find tph at=fc
 let pm = 180 + phc
-echo "pm_a2_deg = $&pm"
+echo "pm_a3_deg = $&pm"
 if pm < pm_min_deg
   let pm_min_deg = pm
 end
-
-alter @vta2[acmag] = 0
-alter @vtb1[acmag] = 1
-ac dec 40 1k 1g
-let t = -v(b1)/v(bi1)
+let h = v(xl1.b)/v(vcma)
+let t = h/(1 - h)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac fc when tdb=0 fall=1
 meas ac phc find tph at=fc
 let pm = 180 + phc
-echo "pm_b1_deg = $&pm"
+echo "pm_b_deg = $&pm"
 if pm < pm_min_deg
   let pm_min_deg = pm
 end
-
-alter @vtb1[acmag] = 0
-alter @vtb2[acmag] = 1
-ac dec 40 1k 1g
-let t = -v(b2)/v(bi2)
+let h = v(xl3.b)/v(vcma)
+let t = h/(1 - h)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac fc when tdb=0 fall=1
 meas ac phc find tph at=fc
 let pm = 180 + phc
-echo "pm_b2_deg = $&pm"
+echo "pm_b3_deg = $&pm"
 if pm < pm_min_deg
   let pm_min_deg = pm
 end
+alter @vcma[acmag] = 0
 
-alter @vtb2[acmag] = 0
 alter @vtcm[acmag] = 1
 ac dec 40 1k 1g
 let t = -v(cvc)/v(cvg)

@@ -77,7 +77,7 @@ Rows marked open are in signoff/pending with their reasons.
 | model fp against transistors | within 3% | not built | - | open |
 | logic through the OpenROAD flow | routed, no negative slack | not built | - | open |
 
-![sbq_top calibrating at tt, then the five released modes](docs/cal_tt.png)
+![sbq_top calibrating at tt, then the five released modes](doc/cal_tt.png)
 
 The plot is from the cal bench at tt on the schematic (`make demo`, which runs `signoff sim` of
 that bench alone): OUT and the code during the search, then the AC response of each mode at the
@@ -120,7 +120,7 @@ Two commands do all set-up and run the IP:
 
 | command     | what it does                                                                  |
 | ----------- | ----------------------------------------------------------------------------- |
-| `make demo` | calibrates sbq_top at the typical corner, prints code, cycles and fp, and writes docs/cal_tt.png |
+| `make demo` | calibrates sbq_top at the typical corner, prints code, cycles and fp, and writes doc/cal_tt.png |
 | `make test` | measurement tests, the logic benches, then `signoff run signoff/shelfbiquad.toml` |
 
 The project needs ngspice, Icarus Verilog and `signoff`, the sign-off command of this design
@@ -141,4 +141,4 @@ band-reject, distortion and noise benches use into benches/typical_code.inc.
 | sbq/        | measurements of fp, Qp, notch, mode shape, THD and noise shares     |
 | tests/      | measurement tests, logic benches (tests/logic)                      |
 | signoff/    | sign-off configuration, the locked limits and the pending list      |
-| docs/       | design notes, review table, plots                                   |
+| doc/        | design notes, review tables, crossing runs, plots                   |
