@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/shelfbiquad.toml
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all setup demo test unit logic-bench signoff typical-code plots clean
+.PHONY: all setup demo test unit logic-bench layout-rules signoff typical-code plots clean
 
 all: test
 
@@ -16,7 +16,7 @@ setup: build/.setup
 build/.setup: requirements.txt
 	mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice iverilog signoff; do \
+	@for tool in ngspice iverilog signoff magic netgen klayout; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	touch $@
 
@@ -28,7 +28,7 @@ demo: setup
 
 # ---- tests ------------------------------------------------------------------
 
-test: setup unit logic-bench signoff
+test: setup unit logic-bench layout-rules signoff
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
@@ -36,7 +36,15 @@ unit: setup
 logic-bench: setup
 	bash benches/logic.sh
 
-signoff: setup
+# The project's own measure of two kit rules on the drawn conveyor (LU.b and
+# the wide-line spacing); the kit's full deck runs in sign-off.
+layout-rules: setup gds
+	$(PYTHON) scripts/layout_rules.py build/gds/sbq_conveyor.gds sbq_conveyor
+
+# The drawn conveyor on its own, then the whole IP, which simulates the
+# conveyor's three instances from the same extraction.
+signoff: setup gds
+	signoff run signoff/sbq_conveyor.toml
 	signoff run $(CONFIG)
 
 # ---- generated constants ----------------------------------------------------

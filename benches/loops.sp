@@ -4,9 +4,8 @@ shelfbiquad feedback loops other than the conveyor's X follower
 * ==========================================================================
 * Loops: OTA2 on node A and OTA4 on node B of the conveyor, biased as in CC1
 * and CC2 and as in CC3, the VCM follower, and the comparator's common-mode
-* feedback. The conveyor's and VCM's loops are read from their closed
-* followers as T = H/(1 - H); the CMFB loop is opened by a 1 GH inductor and
-* fed through 1 F.
+* feedback, each on its own cell. Every loop is read from its closed follower
+* as T = H/(1 - H).
 .include cells/sbq_comparator.spice
 
 * supplies and reference
@@ -43,20 +42,18 @@ rvld   vcmo  0     120meg
 xcvld  vcmo  0     cparasitic c=0.5p
 ivref  0     xvcm.ref dc 0 ac 0
 
-* ---- comparator CMFB, opened between its control diode and the sink gates
-xpre   gp    gn    op   on   nbc vdd 0 vdd 0 sbq_ota
-xcm    op    on    vcm  cvc  cvg pb vdd 0 vdd 0 sbq_comparator_cmfb
-xlat   op    on    0    lp   ln  vdd 0 sbq_latch
-raz1   gp    on    2k
-raz2   gn    op    2k
-xczp   gp    vcm   cap_cmim w=4u l=4u
-xczn   gn    vcm   cap_cmim w=4u l=4u
-xpc    nbc   pb    vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnc    nbc   nbc   snc  0    sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsnc   snc   vdd   0    0    sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-lcm    cvc   cvg   1g
-ccm    cvg   tcm   1
-vtcm   tcm   0     dc 0 ac 0
+* ---- the detector's common-mode feedback, on the detector itself ------------
+* The CMFB holds the preamp's output common mode at VCM. Driving VCM and IN
+* together (a pure common-mode signal) and reading the outputs' mean gives
+* H = T/(1 + T) of that loop, its pair seeing VCM on one side and the outputs'
+* mean on the other. Two instances hold the clock low and high, so both
+* phases of the switches are judged.
+vcmc   vcmc  0     dc {vdd/2} ac 0
+vclo   clo   0     0
+vchi   chi   0     {vdd}
+vcen   cen   0     {vdd}
+xcma   vcmc  vcmc  clo  cen  deca pb vdd 0 sbq_comparator
+xcmb   vcmc  vcmc  chi  cen  decb pb vdd 0 sbq_comparator
 
 .control
 set num_threads=1
@@ -64,6 +61,9 @@ let pm_min_deg = 360
 
 * opened loops: T = -v(return)/v(injected), one source on at a time
 
+* operating point from a 200 us transient from zero with the sources on
+* (ngspice's optran): Newton from zero fails on some of these instances
+optran 0 0 0 0.1u 200u 0
 * conveyor loops: T = H/(1 - H) from the VCM pin to each node
 alter @vcma[acmag] = 1
 ac dec 40 1k 1g
@@ -113,9 +113,11 @@ if pm < pm_min_deg
 end
 alter @vcma[acmag] = 0
 
-alter @vtcm[acmag] = 1
+* detector CMFB: T = H/(1 - H) from the common mode in to the outputs' mean
+alter @vcmc[acmag] = 1
 ac dec 40 1k 1g
-let t = -v(cvc)/v(cvg)
+let h = (v(xcma.outp) + v(xcma.outn))/(2*v(vcmc))
+let t = h/(1 - h)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac fc when tdb=0 fall=1
@@ -125,8 +127,19 @@ echo "pm_cm_deg = $&pm"
 if pm < pm_min_deg
   let pm_min_deg = pm
 end
+let h = (v(xcmb.outp) + v(xcmb.outn))/(2*v(vcmc))
+let t = h/(1 - h)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tdb=0 fall=1
+meas ac phc find tph at=fc
+let pm = 180 + phc
+echo "pm_cm_hi_deg = $&pm"
+if pm < pm_min_deg
+  let pm_min_deg = pm
+end
+alter @vcmc[acmag] = 0
 * VCM follower: T = H/(1 - H)
-alter @vtcm[acmag] = 0
 alter @ivref[acmag] = 1
 ac dec 40 1 10meg
 let h   = v(vcmo)/v(xvcm.ref)

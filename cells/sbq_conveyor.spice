@@ -26,14 +26,19 @@ x5    B    VCM  Z2   Z2C  NB5  EN5  EN5B VDD VSS sbq_ota
 * each loop must sit well under the OTA's own mirror poles (0.4 and 1 MHz),
 * which lie on its INN-to-OUTP path. CA returns to Y1, an AC ground for the
 * loop: the current it feeds forward cancels the lag it would add from Y1 to A.
-* B cannot do the same: OTA3 hands B the opposite sign of A, so CB goes to VSS
-* and its pole, gm4/CB near 200 kHz on the 100 nA line, is the conveyor's main
-* lag at 20 kHz (about 3 of the 6 degrees from Y1 to Z1).
+* B cannot do the same: OTA3 hands B the opposite sign of A. B's capacitor
+* has a resistor in series instead, whose zero near 0.5 MHz buys the margin,
+* so that CB stays small: the B pole gm4/CB is the conveyor's main lag in the
+* band (1 pF straight to VSS lagged 6.4 degrees from Y1 to Z at 20 kHz, this
+* network 3.7) and every mode's shape and the VCM return carry it. R stays
+* under 1/gm4 of CC3's 200 nA line, or the loop's gain would cross over on
+* R's plateau.
 
 * A: 1.2 pF, 65 deg on CC3's 200 nA chain at ff_cold (loops bench)
 xca   A    Y1   cap_cmim w=28u l=28u
-* B: 1.0 pF, 63 deg on CC3's 200 nA line at ff_cold
-xcb   B    VSS  cap_cmim w=26u l=26u
+* B: 0.34 pF and 0.49 Mohm, 61 deg on CC3's 200 nA line at ff_cold
+xcb   B    bz   cap_cmim w=15u l=15u
+xrb   bz   VSS  VSS  rhigh w=0.5u l=153u
 
 * Drawn: every bench simulates the extracted layout, whose wiring
 * replaces estimated loads.

@@ -193,3 +193,81 @@ exactly at OUT. Two causes fit and neither is tested yet: a low-pass DC gain fro
 of 1 through the finite output resistance on the integrating nodes (the OTAs' PMOS output
 mirrors are not cascoded), and the conveyors' current gains of 0.993 (conveyor bench, iz1_ix and
 iz2_ix). Not fixed yet.
+
+## 8. Second cut: noise, matching, lag and headroom weighed together
+
+Figures in this section are from `signoff sim signoff/shelfbiquad.toml BENCH --corner C` on
+2026-12-25, on the schematic unless "extracted" is named (the drawn conveyor's extraction, once
+the configuration simulated it). Noise figures are at the typical code of the first cut (23)
+unless named.
+
+**8.1 The budget, and where the noise went.** The first cut's 503 uVrms at 27 C was 89% mirrors
+and diode loads. Three levers were weighed, each at its cost in current, matching, lag and
+headroom:
+
+| step | change (noise bench, tt, 27 C) | LP noise | supply (AP, tt) |
+| ---- | ------------------------------ | -------- | --------------- |
+| first cut | mirrors and loads 1 um2 | 502.8 uVrms | 5.1 uA |
+| E1 | PMOS mirrors and loads 0.3u x 6u, NMOS 0.3u x 10u | 326.6 | 5.1 |
+| E2a | and input pair 8u x 2u, PMOS 0.6u x 10u | 292.1 | 5.1 |
+| E2 | and impedance scaled by s = 2 (Ibias2 120 nA, C1 and C2 x 2, R_out / 2) | 198.1 | 7.5 |
+| E3 | and CC3's OTA3 at twice Ibias2 with OTAs 4 and 5 on a 200 nA line, OTA6 at 100 nA | 185.0 | 8.3 |
+| E4 | and NMOS mirrors 0.6u x 10u, tails two 2u x 8u in series (matching, 8.2) | 192.0 | 8.3 |
+
+s = 2 is the most the current row leaves room for: the conveyors take about 8 uA at s = 2 and the
+row keeps 1 uA of margin for VCM, trim and bias. The mirrors run at an inversion coefficient of
+about 7 (PMOS, W/L = 0.06 at 50 nA a branch) and 2 (NMOS), where each device's white noise is
+about a third of the pair's; 6 um2 each holds flicker to 29% of the noise power. By device class
+at E4 (noise summary, 27 C; the 70 C run at the 27 C code in brackets): PMOS mirrors 27.8%
+(28.0), pair 23.6 (22.6), PMOS loads 22.6 (22.4), NMOS mirrors 21.0 (20.2), R_out 4.7 (6.1); flicker
+is 28% of the total. By block CC3 is 60%, CC2 21%, CC1 13%, R_out 4.5%.
+
+CC3's split of E3 follows from its output noise at a fixed low-pass gain Ba3 gm3 R_out = 1:
+OTA6's share goes as I4^2/(I6 gm3^2), OTA4's as I4/gm3^2, OTA3's as 1/gm3 and R_out's as
+I4/(I6 gm3). Raising gm3 lowers all four; OTA4 must stay at or above OTA3's tail for THD (OTA4
+saturates at I_X = I4/2), and the notch needs Ba3/RX3 = Ba1/RX1. CC3 therefore runs OTA3 at
+twice Ibias2 (the DAC's third output at eight units), OTAs 4 and 5 at 200 nA and OTA6 at 100 nA:
+Ba3 = 1/2, RX3 = RX1/2, R_out unchanged, Bb3 = 1 still returning X3's whole current.
+
+**8.2 Matching.** The review's breakdown put NMOS mirrors first. With the mirrors at 0.3u x 10u
+the conveyor's Ba still spread 4.4% (sigma, conveyor bench, 20 samples, tt); NMOS mirrors at
+0.6u x 10u and tails of two 2u x 8u in series (32 um2) brought it to 4.1% (iz1_ix) and 3.4%
+(iz2_ix), RX 2.8%. The tail ratio and the PMOS ratios are now near 1% each; the NMOS mirror
+pairs, at gm/Id near 15, remain the largest term. Longer NMOS mirrors (two 10 um devices in
+series) would lower it again but double their gate area and slow the pole that the B loop's
+margin depends on.
+
+**8.3 Headroom.** The ota bench's common-mode room at ss_cold is 126 mV (at least 50), the
+tail stack and the 10 um mirrors included.
+
+**8.4 The compensation had to grow with the mirrors.** At 6 um2 the PMOS pole sits near 0.4 MHz
+at 50 nA a branch, and the inner loops read 17 to 25 degrees with the first cut's 123 fF and
+55 fF (loops bench, tt). Node A now has 1.2 pF (to Y1) and node B 1.0 pF (to VSS). On the
+extracted conveyor the loops bench reads at least 68 degrees at tt, 64 at ff_cold and 69 at
+ss_cold (CC3's B loop on the 200 nA line is the lowest).
+
+**8.5 Node B cannot return its capacitor to Y1.** Moving CB from VSS to Y1, as CA is, was meant
+to cancel B's pole by feed-forward. The conveyor's open-loop lag from Y1 to Z at 20 kHz grew
+from 5.0 to 7.5 degrees (conveyor bench, lag_z1_deg): OTA3 hands B the opposite sign of A
+(its OUTN), so the current fed forward from Y1 adds to the lag. An OTA has no output of the
+other sign for the X follower, so B stays on VSS.
+
+**8.6 The calibration's zero moved 3 to 7% above fp.** The lag bench finds the frequency at
+which OUT in iBP is in antiphase with IN, where the detector holds the code, against the LP fp.
+The low-pass response passes CC3 after V2, which iBP does not: the zero lies CC3's lag over
+2 Qp above fp. With the slow mirrors it read +3.1% at E3 and +6.8% with Qp retuned to 0.69. Two
+trials failed: identical currents in CC2 and CC3 (CC3's OTAs 4 to 6 back on the 100 nA line)
+raised it to +4.3%, because CC2's own lag shifts the zero and the low-pass fp alike and only
+CC3's counts; a larger CB for margin raised it further. The repair is sbq_lagrep ahead of the
+detector: a unity follower of sbq_ota on CC3's B line (NBK) with a MIM load, so that its pole
+gm/C tracks CC3's gm4/CB over process, supply and temperature. With its capacitor at 21 um x
+21 um the lag bench reads cal_bias_pct +0.06% at tt, -0.90% at ss_cold, +0.36% at ss_hot,
++0.20% at ff_cold and +1.48% at ff_hot (at the typical code; the zero at OUT without the
+replica lies 3.4 to 4.6% above fp). The follower runs only with CMP_EN, about 0.6 uA.
+
+**8.7 A wrong operating point with the detector enabled.** With CMP_EN high and the clock
+static, Newton from the nodeset found a state with V2 250 mV under VCM and the filter dead,
+at tt; with the same netlist and CMP_EN low it found the working point. The lag bench therefore
+takes its operating point from a 400 us transient from zero with the sources on (ngspice's
+optran, as the br deck does), and measures the detector's path (sbq_lagrep into an enabled
+sbq_comparator) on instances of its own.
