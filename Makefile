@@ -50,8 +50,8 @@ signoff: setup gds
 # ---- generated constants ----------------------------------------------------
 
 typical-code: setup
-	$(SIM) cal --corner tt --samples 0
-	$(PYTHON) scripts/typical_code.py build/signoff/shelfbiquad.sim.cal/spec/cal/tt benches/typical_code.inc
+	$(SIM) cal --corner tt --samples 0 --at temp=27,70
+	$(PYTHON) scripts/typical_code.py build/signoff/shelfbiquad.sim.cal/spec/cal benches/typical_code.inc
 
 # ---- layout -------------------------------------------------------------------
 

@@ -10,6 +10,7 @@ the first instance of sbq_top, ahead of everything else, so both decks draw the 
 for the analog devices; each prints one device's threshold to show it.
 """
 
+import argparse
 import math
 import os
 import re
@@ -35,21 +36,27 @@ FIRST_RISE = 3 * PERIOD
 CYCLES_SIMULATED = 36
 IDD_SETTLE = 250e-6
 IDD_WINDOW = 100e-6
+# EN raised late: 480 us after the supply has settled and 460 us after reset is released,
+# so the filter has sat in LP at the nominal code for nine reference periods
+EN_LATE = 500e-6
 
 # Tolerances of both decks. With reltol=1e-4 alone the released-filter deck finds no
 # operating point for LP and HP at ss_cold; these find it, and the calibration transient
-# runs through every strobe with them.
-TOLERANCES = "method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-16"
+# runs through every strobe with them. reltol 1e-4 is 60 uV of OUT's 0.6 V, under the
+# 0.21 mV that the detector resolves; 1e-3 (0.6 mV) was over it (design review R14).
+RELTOL = 1e-4
+TOLERANCES = "method=gear reltol={reltol:g} abstol=1e-13 chgtol=1e-16"
 
 # Threshold shift drawn for this device, printed by both decks to show one mismatch draw
 PROBE = "xbq.xcc1.x3.xm1.nsg13_lv_nmos"
 
 
-def typical_code():
+def typical_code(name="typical_code"):
+    """A constant of benches/typical_code.inc: the code calibration holds at tt, 27 or 70 C."""
     text = (ROOT / "benches" / "typical_code.inc").read_text()
-    match = re.search(r"^\.param\s+typical_code\s*=\s*(\d+)", text, re.M)
+    match = re.search(rf"^\.param\s+{name}\s*=\s*(\d+)\s*$", text, re.M)
     if not match:
-        raise RuntimeError("benches/typical_code.inc holds no typical_code")
+        raise RuntimeError(f"benches/typical_code.inc holds no {name}")
     return int(match.group(1))
 
 
@@ -61,11 +68,11 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def head(title):
+def head(title, reltol=RELTOL):
     includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
                 f".include {STDCELLS}"]
     includes += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in LEVELS]
-    return "\n".join([title, *includes, f".option {TOLERANCES}", ""])
+    return "\n".join([title, *includes, f".option {TOLERANCES.format(reltol=reltol)}", ""])
 
 
 def supplies(vdd, ramp):
@@ -92,13 +99,18 @@ rclk   clk_s clk 1k
 """
 
 
-def tran_deck(vdd):
+def tran_deck(vdd, reltol=RELTOL, en_at=None):
+    """The calibration transient: EN high through the supply ramp, or raised at en_at."""
     stop = FIRST_RISE + CYCLES_SIMULATED * PERIOD
-    return head("shelfbiquad calibration from a supply ramp") + supplies(vdd, ramp=True) + clock_and_input(vdd) + f"""
+    if en_at is None:
+        enable = f"pwl(0 0 {RAMP} {vdd})"
+    else:
+        enable = f"pwl(0 0 {en_at} 0 {en_at + 1e-6} {vdd})"
+    return head("shelfbiquad calibration from a supply ramp", reltol) + supplies(vdd, ramp=True) + clock_and_input(vdd) + f"""
 * power-on reset and enable, LP selected
 vrst   rst_s 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 1e-6} {vdd})
 rrst   rst_s rst_n 1k
-ven    en_s 0 pwl(0 0 {RAMP} {vdd})
+ven    en_s 0 {enable}
 ren    en_s en 1k
 vm0    mode0 0 {vdd}
 vm1    mode1 0 0
@@ -217,31 +229,60 @@ def threshold(log):
     return float(match.group(1))
 
 
-def main():
+def calibrate(folder, vdd, name, reltol=RELTOL, en_at=None):
+    """Runs one calibration transient: (held code, cycles from enable to DONE, threshold, reversals)."""
+    try:
+        log = ngspice(folder, name, tran_deck(vdd, reltol, en_at))
+    except RuntimeError:
+        text = (folder / (name + ".log")).read_text()
+        stalled = re.search(r"Timestep too small; time = (\S+),", text)
+        if stalled:
+            raise RuntimeError(f"{name}: the transient stopped at {float(stalled.group(1)) * 1e6:.2f} us: timestep too small") from None
+        if "done_never_rose = 1" in text:
+            raise RuntimeError(f"{name}: DONE never rose within {CYCLES_SIMULATED} reference cycles") from None
+        raise
+    code = int(value(log, "held_code"))
+    done_at = value(log, "done_at")
+    # the search starts at the later of reset release and EN
+    enabled_at = RESET_RELEASE if en_at is None else max(RESET_RELEASE, en_at)
+    if done_at < enabled_at + PERIOD:
+        raise RuntimeError(f"{name}: DONE rose at {done_at * 1e6:.1f} us, before a search could have run")
+    return code, (done_at - enabled_at) / PERIOD, threshold(log), reversals(log)
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--reltol", type=float, default=RELTOL,
+                        help="reltol of the calibration transient (the released-filter deck keeps its own)")
+    parser.add_argument("--late", action="store_true",
+                        help="calibrate twice, with EN high through the ramp and with EN raised at "
+                             f"{EN_LATE * 1e6:g} us, and print both codes; no released-filter run")
+    return parser.parse_args(argv)
+
+
+def late(folder, vdd, reltol):
+    code, cycles, _, turned = calibrate(folder, vdd, "cal_tran.sp", reltol)
+    code_late, cycles_late, _, turned_late = calibrate(folder, vdd, "cal_late.sp", reltol, EN_LATE)
+    print(f"code = {code}")
+    print(f"code_late = {code_late}")
+    print(f"code_late_diff = {abs(code_late - code)}")
+    print(f"cycles = {cycles:.3f}")
+    print(f"cycles_late = {cycles_late:.3f}")
+    print(f"cosim_reversals = {turned + turned_late}")
+    return 0
+
+
+def main(argv):
+    options = arguments(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     spiceinit(folder)
     subprocess.run(["iverilog", "-g2012", "-s", "sbq_cal_cosim", "-o", str(folder / "sbq_cal.vvp"),
                     str(ROOT / "rtl" / "sbq_cal_cosim.sv"), str(ROOT / "rtl" / "sbq_cal.sv")], check=True)
+    if options.late:
+        return late(folder, vdd, options.reltol)
 
-    try:
-        log = ngspice(folder, "cal_tran.sp", tran_deck(vdd))
-    except RuntimeError:
-        text = (folder / "cal_tran.sp.log").read_text()
-        stalled = re.search(r"Timestep too small; time = (\S+),", text)
-        if stalled:
-            raise RuntimeError(f"the transient stopped at {float(stalled.group(1)) * 1e6:.2f} us: timestep too small") from None
-        if "done_never_rose = 1" in text:
-            raise RuntimeError(f"DONE never rose within {CYCLES_SIMULATED} reference cycles") from None
-        raise
-    code = int(value(log, "held_code"))
-    cosim_reversals = reversals(log)
-    done_at = value(log, "done_at")
-    if done_at < RESET_RELEASE + PERIOD:
-        raise RuntimeError(f"DONE rose at {done_at * 1e6:.1f} us, before a search could have run")
-    vth_tran = threshold(log)
-    enabled_at = RESET_RELEASE
-    cycles = (done_at - enabled_at) / PERIOD
+    code, cycles, vth_tran, cosim_reversals = calibrate(folder, vdd, "cal_tran.sp", options.reltol)
 
     log = ngspice(folder, "cal_ac.sp", analog_deck(vdd, code))
     vth_ac = threshold(log)
@@ -249,25 +290,31 @@ def main():
     responses = {mode: measure.read_ac(folder / f"ac_{mode}.dat") for mode in measure.MODES}
 
     fp, qp = measure.lowpass_pole(*responses["lp"])
-    errors = {mode: measure.mode_error_db(mode, *responses[mode], fp, qp) for mode in measure.MODES}
-    _, worst_error = measure.worst(errors)
+    errors = measure.mode_errors(responses, fp, qp)
+    _, worst_gain = measure.worst({mode: gain for mode, (gain, _) in errors.items()})
+    _, worst_phase = measure.worst({mode: phase for mode, (_, phase) in errors.items()})
     _, idd_worst = measure.worst(idd)
 
     print(f"code = {code}")
-    print(f"code_drift = {code - typical_code()}")
     print(f"cycles = {cycles:.3f}")
     print(f"fp_khz = {fp / 1e3:.5g}")
     print(f"qp = {qp:.4g}")
-    print(f"mode_err_db = {worst_error:.4g}")
+    print(f"mode_err_db = {worst_gain:.4g}")
+    print(f"mode_phase_err_deg = {worst_phase:.4g}")
     for mode in measure.MODES:
-        print(f"mode_err_{mode}_db = {errors[mode]:.4g}")
+        print(f"mode_err_{mode}_db = {errors[mode][0]:.4g}")
+        print(f"mode_phase_err_{mode}_deg = {errors[mode][1]:.4g}")
         print(f"idd_{mode}_ua = {idd[mode]:.4g}")
     print(f"idd_ua = {idd_worst:.4g}")
     print(f"dvth_tran_mv = {vth_tran * 1e3:.6g}")
     print(f"dvth_ac_mv = {vth_ac * 1e3:.6g}")
     print(f"cosim_reversals = {cosim_reversals}")
+    # drift from the constants that the block benches use, read last so that a missing
+    # constant fails the run after its figures are printed
+    print(f"code_drift = {code - typical_code('typical_code')}")
+    print(f"code_drift_70 = {code - typical_code('typical_code_70')}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -2,6 +2,8 @@ shelfbiquad low-pass output noise, 10 Hz to 200 kHz
 * ==========================================================================
 * noise.sp                       low-pass output noise at the typical code
 * ==========================================================================
+* Runs at 27 C and 70 C; each run uses the code that calibration holds at
+* the typical corner and its own temperature (benches/typical_code.inc).
 .include cells/sbq_conveyor.spice
 .include cells/sbq_biquad.spice
 .include cells/sbq_comparator.spice
@@ -27,15 +29,32 @@ rin    in_s  in  10k
 cout   out   vss 50f
 vclk   clk   0   0
 
+* temperature probe, on no node of the circuit: picks the 70 C code
+btemp  tprobe 0  v = temper
+* the code in force, for the log
+bcode  cprobe 0  v = {code}
+
 xdut   in out iref clk code0 code1 code2 code3 code4 code5 half en_b1a en_b2b en_b3a cmp_en dec vdd vss sbq_analog
 xpins  code0 code1 code2 code3 code4 code5 half en_b1a en_b2b en_b3a cmp_en vdd vss bench_static_pins
 
 .include benches/operating_point.inc
 
 .control
+* a run at 70 C (above 48.5 C, midway) takes the code calibrated at 70 C
+op
+if v(tprobe) > 48.5
+  alterparam code = typical_code_70
+  reset
+  op
+end
+let code_used = v(cprobe)
+let temp_c = v(tprobe)
+echo "code = $&code_used"
+echo "info: run at $&temp_c C"
 * the last argument prints each noise source's integrated share, which post reads
+* and leaves the integrated noise as the current plot (named noise2, or noise3
+* when the 70 C run has reset the circuit)
 noise v(out) vin dec 50 10 200k 1
-setplot noise2
 let vn = onoise_total*1e6
 echo "vn_uvrms = $&vn"
 print all > noise_summary.txt

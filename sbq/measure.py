@@ -1,7 +1,7 @@
 # ============================================================================
 # sbq/measure.py                   biquad figures from AC and transient data
 # ============================================================================
-"""Pole frequency, pole Q, notch, mode shape error and THD of shelfbiquad responses.
+"""Pole frequency, pole Q, notch, mode shape errors and THD of shelfbiquad responses.
 
 Every function raises MeasureError on data that cannot give its figure (missing file,
 garbled line, a sweep that does not cover the band it needs) rather than returning a guess.
@@ -15,11 +15,11 @@ import numpy as np
 # Gains [B1a B2b B3a] of each mode, as the MODE pins set them
 MODES = {"lp": (0, 0, 1), "hp": (1, 0, 0), "ibp": (0, 1, 0), "br": (1, 0, 1), "ap": (1, 1, 1)}
 
-# Where each mode's own passband gain is read, as a multiple of fp
-PASSBAND_AT = {"lp": 0.1, "hp": 10.0, "ibp": 1.0, "br": 0.1, "ap": 0.1}
-
 # Shape points, as multiples of fp (the notch itself is left out of BR)
 SHAPE_AT = (0.25, 0.5, 1.0, 2.0, 4.0)
+
+# The common level of all modes is read from LP at fp over this
+LEVEL_AT = 10.0
 
 
 class MeasureError(ValueError):
@@ -155,27 +155,63 @@ def gain_db(f, h, at):
     return float(np.interp(math.log10(at), np.log10(f), 20 * np.log10(np.abs(h))))
 
 
-def ideal_db(mode, fp, q, at):
-    s = 2j * math.pi * at
-    w0 = 2 * math.pi * fp
-    d = s * s + s * w0 / q + w0 * w0
-    numerator = {"lp": w0 * w0, "hp": s * s, "ibp": s * w0 / q, "br": s * s + w0 * w0,
-                 "ap": s * s - s * w0 / q + w0 * w0}[mode]
-    return 20 * math.log10(abs(numerator / d))
+def response_at(f, h, at):
+    """Complex response at one frequency: log gain and phase interpolated in log frequency.
+
+    Only the two neighbouring points are used, and the phase step between them is taken
+    as the shorter way round, so no unwrapping across a notch is needed.
+    """
+    covers(f, at, at)
+    i = int(np.clip(np.searchsorted(f, at), 1, f.size - 1))
+    x = (math.log10(at) - math.log10(f[i - 1])) / (math.log10(f[i]) - math.log10(f[i - 1]))
+    step = complex(h[i] / h[i - 1])
+    return complex(h[i - 1]) * np.exp(x * (math.log(abs(step)) + 1j * np.angle(step)))
 
 
-def mode_error_db(mode, f, h, fp, q):
-    """Worst |measured - ideal| gain at the shape points, each side taken from its own passband gain."""
+def ideal(mode, fp, q, f):
+    """The ideal second-order response of a mode: iBP inverts, every passband gain is 1."""
     if mode not in MODES:
         raise MeasureError(f"unknown mode {mode}")
+    if not (fp > 0 and q > 0):
+        raise MeasureError(f"no ideal response for fp = {fp}, Qp = {q}")
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    w0 = 2 * math.pi * fp
+    numerator = {"lp": w0 * w0 + 0 * s, "hp": s * s, "ibp": -s * w0 / q, "br": s * s + w0 * w0,
+                 "ap": s * s - s * w0 / q + w0 * w0}[mode]
+    return numerator / (s * s + s * w0 / q + w0 * w0)
+
+
+def common_level(f, h_lp, fp, q):
+    """The one level G that scales every ideal mode: |H_LP(fp/10)| over the ideal LP's there."""
+    f, h_lp = check_sweep(f, h_lp)
+    at = fp / LEVEL_AT
+    return abs(response_at(f, h_lp, at)) / abs(complex(ideal("lp", fp, q, at)))
+
+
+def shape_error(mode, f, h, fp, q, level):
+    """(worst gain error in dB, worst phase error in degrees) of a mode against level x ideal."""
     f, h = check_sweep(f, h)
-    covers(f, fp / 10, fp * 10)
-    reference = PASSBAND_AT[mode] * fp
-    measured_ref = gain_db(f, h, reference)
-    ideal_ref = ideal_db(mode, fp, q, reference)
-    points = [x for x in SHAPE_AT if not (mode == "br" and x == 1.0)]
-    errors = [(gain_db(f, h, x * fp) - measured_ref) - (ideal_db(mode, fp, q, x * fp) - ideal_ref) for x in points]
-    return max(abs(e) for e in errors)
+    if not level > 0:
+        raise MeasureError(f"the common level must be positive, not {level}")
+    gains, phases = [], []
+    for x in SHAPE_AT:
+        if mode == "br" and x == 1.0:
+            continue
+        ratio = response_at(f, h, x * fp) / (level * complex(ideal(mode, fp, q, x * fp)))
+        gains.append(20 * math.log10(abs(ratio)))
+        phases.append(math.degrees(np.angle(ratio)))
+    return max(abs(e) for e in gains), max(abs(e) for e in phases)
+
+
+def mode_errors(responses, fp, q):
+    """{mode: (gain error dB, phase error deg)} of every mode given, one level from LP."""
+    unknown = sorted(set(responses) - set(MODES))
+    if unknown:
+        raise MeasureError(f"unknown mode {', '.join(unknown)}")
+    if "lp" not in responses:
+        raise MeasureError("the common level needs the low-pass response")
+    level = common_level(*responses["lp"], fp, q)
+    return {mode: shape_error(mode, f, h, fp, q, level) for mode, (f, h) in responses.items()}
 
 
 def worst(values):

@@ -32,18 +32,31 @@ FILTER_PARTS = {"xcc1": "cc1", "xcc2": "cc2", "xcc3": "cc3", "xro": "rout"}
 
 
 def noise_shares(text):
-    """Integrated output noise in uVrms of each block under xdut, from ngspice's noise summary.
+    """Integrated output noise in uVrms of each block under xdut, and of all sources summed.
 
-    ngspice prints one line for every noise source (onoise_total_DEVICE_SOURCE) and one for
-    every device; only the sources are summed, as powers, under the block that holds them.
+    ngspice prints one line a noise source (onoise_total_DEVICE_SOURCE) and one a device
+    (onoise_total_DEVICE). Source names can be prefixes of each other (PSP's _idid and
+    _ididedge), and PSP prints _flicker twice, once as zero, so every source line is summed
+    as it stands, by its exact name. A device's line is the name that others extend by "_";
+    it is left out, because its figure is not the sum of its sources (for PSP it repeats one
+    input-referred source). The summed sources must give ngspice's own total within 1%.
     """
     lines = re.findall(r"^onoise_total_(\S.*?)\s*=\s*(\S+)\s*$", text, re.M)
-    if not lines:
+    total = re.findall(r"^onoise_total\s*=\s*(\S+)\s*$", text, re.M)
+    if not lines or len(total) != 1:
         raise measure.MeasureError("the run printed no noise summary")
-    names = {name: float(number) for name, number in lines}
+    try:
+        sources = [(name, float(number)) for name, number in lines]
+        total = float(total[0])
+    except ValueError:
+        raise measure.MeasureError("a noise summary line holds no number") from None
+    if not all(math.isfinite(rms) and rms >= 0 for _, rms in sources) or not total > 0:
+        raise measure.MeasureError("a noise summary figure is negative or not finite")
+    names = {name for name, _ in sources}
+    devices = {name for name in names if any(other.startswith(name + "_") for other in names)}
     powers = {}
-    for name, rms in names.items():
-        if any(other != name and other.startswith(name) for other in names):
+    for name, rms in sources:
+        if name in devices:
             continue
         path = name.split(".")
         if "xdut" not in path:
@@ -54,7 +67,13 @@ def noise_shares(text):
             if inner[0] == "xbq":
                 block = FILTER_PARTS.get(inner[1], "filter_rest")
         powers[block] = powers.get(block, 0.0) + rms ** 2
-    return {f"vn_{block}_uvrms": 1e6 * math.sqrt(power) for block, power in sorted(powers.items())}
+    summed = math.sqrt(sum(powers.values()))
+    if abs(summed / total - 1) > 0.01:
+        raise measure.MeasureError(f"the noise sources sum to {1e6 * summed:.4g} uVrms, "
+                                   f"ngspice's total is {1e6 * total:.4g}")
+    shares = {f"vn_{block}_uvrms": 1e6 * math.sqrt(power) for block, power in sorted(powers.items())}
+    shares["vn_sum_uvrms"] = 1e6 * summed
+    return shares
 
 
 def noise(folder):
