@@ -58,7 +58,7 @@ typical-code: setup
 .PHONY: gds
 gds: build/gds/sbq_conveyor.gds
 
-build/gds/sbq_conveyor.gds: layout/sbq_conveyor.tcl
+build/gds/sbq_conveyor.gds: layout/sbq_conveyor.tcl layout/rhigh_layers.py
 	@test -f "$(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" || { echo "no Magic set-up of ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
 	mkdir -p $(dir $@)
 	rm -f $@

@@ -23,7 +23,7 @@ xsx   sx   vdd  0    0    sg13_lv_nmos w=1u   l=1u ng=1 as=0.34p ad=0.34p ps=2.6
 vy    ys   vcm  dc 0 ac 1
 ry    y1   ys   10k
 xl    y1 vcm xl zl1 zl1c zl2 zl2c vcm nba nbx nba nba nba 0 vdd vdd 0 vdd 0 sbq_conveyor
-xc1   xl   0    cap_cmim w=60.4u l=60.4u
+xc1   xl   0    cap_cmim w=65.6u l=65.6u
 xcx   xl   0    cparasitic c=50f
 vzl1  zl1  vcm  0
 vzl1c zl1c vcm  0

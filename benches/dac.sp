@@ -34,13 +34,16 @@ rhf   hfs   hf    2k
 
 xdut  pb c0 c1 c2 c3 c4 c5 hf i2a i2b i2c vdd vss sbq_dac
 
-* ---- loads: conveyor OTA3 tail replica diodes ------------------------------
+* ---- loads: the biquad's Ibias2 diodes (I2C carries twice the others) -----
 vma   i2a   na    0
 vmb   i2b   nb    0
 vmc   i2c   nc    0
-xla   na    na    sa    vss   sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlb   nb    nb    sb    vss   sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlc   nc    nc    sc    vss   sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xla   na    na    ma    vss   sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xla2  ma    na    sa    vss   sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlb   nb    nb    mb    vss   sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlb2  mb    nb    sb    vss   sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlc   nc    nc    mc    vss   sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlc2  mc    nc    sc    vss   sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsa   sa    vdd   vss   vss   sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsb   sb    vdd   vss   vss   sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsc   sc    vdd   vss   vss   sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -93,7 +96,8 @@ let steps    = (ia[1,63] - ia[0,62])/lsb_avg
 let dnl_min_lsb = vecmin(steps)
 let dnl_max_lsb = vecmax(steps)
 let mb       = vecmax(abs(ib - ia)/ia)
-let mc       = vecmax(abs(ic - ia)/ia)
+* I2C is drawn twice the others
+let mc       = vecmax(abs(ic/2 - ia)/ia)
 let out_match_pct = floor(1e5*max(mb, mc) + 0.5)/1000
 let idac_ua  = vecmax(idac)/1u
 let vload_lo = vload[0]

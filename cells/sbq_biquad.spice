@@ -6,7 +6,8 @@
 
 .subckt sbq_biquad IN OUT VCM I2A I2B I2C EN_B1A EN_B2B EN_B3A NBA NBK VDD VSS
 
-* Ibias2 diodes, tail replicas fed by the DAC
+* Ibias2 diodes: half-width replicas of the tail stack, so each OTA3 tail
+* carries twice its DAC output (impedance scaled by 2)
 xna   I2A  I2A  ma   VSS  sg13_lv_nmos w=1u   l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xna2  ma   I2A  sa   VSS  sg13_lv_nmos w=1u   l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsa   sa   VDD  VSS  VSS  sg13_lv_nmos w=1u   l=1u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -31,18 +32,22 @@ xcc1  IN   V2   V1   OUT  VCM  VSS  VSS  VCM NBA I2A NBA NBA NBA VSS VDD EN_B1A 
 * CC2: low-pass integrator on V2; Z1C returns X2's current, Z2 gives B2b to OUT
 xcc2  V1   VCM  VCM  V2   VCM  OUT  VCM  VCM NBA I2B NBA NBA NBA EN_B2B en2b VDD VSS VDD VSS sbq_conveyor
 
-* CC3: chain at four times Ibias2 for noise; Z2 at Bb3 = 1 returns X3's current
+* CC3: OTA3 at twice Ibias2 (the DAC's third output is twice the others), so
+* RX3 = RX1/2; OTAs 4 and 5 on the 200 nA line and OTA6 on the 100 nA line,
+* so B3a = 1/2 and B3a/RX3 = B1a/RX1 keeps the notch and the all-pass; the
+* chain on the 200 nA line for noise; Z2 at Bb3 = 1 returns X3's current
 xcc3  V2   VCM  VCM  OUT  VCM  VCM  VSS  VCM NBK I2C NBK NBK NBA VDD VSS EN_B3A en3b VDD VSS sbq_conveyor
 
-* C1 4.8 pF, C2 12.5 pF. Butterworth asks C2 = 2 C1; the extra 30% on C2
-* offsets the excess phase inside the loop (mirror poles and the compensated
-* A and B nodes of the conveyors, about 1-2 degrees each at fp), which lifts Qp.
-* C1 C2 is kept, so fp stays at the same code.
-xc1   V1   VSS  cap_cmim w=60.4u l=60.4u
-xc2   V2   VSS  cap_cmim w=138.5u l=138.5u
+* C1 6.5 pF and C2 24.9 pF, with each conveyor's 1.2 pF CA on its Y1 node
+* (CC2's on V1, CC3's on V2). Butterworth asks C2 = 2 C1; the larger C2/C1
+* offsets the excess phase inside the loop (the OTA mirror poles and node B of
+* CC1 and CC2), which lifts Qp: lag bench, Qp 0.71 to 0.73 at tt. Twice the
+* first cut's C1 C2 with Ibias2 doubled keeps fp near the same code.
+xc1   V1   VSS  cap_cmim w=65.6u l=65.6u
+xc2   V2   VSS  cap_cmim w=128.8u l=128.8u
 
-* R_out = RX3 at nominal Ibias2 (0.99 Mohm, 610 squares); kept narrow so
-* that its own capacitance adds little to OUT
+* R_out = 2 RX3 = RX1 at nominal Ibias2 (0.5 Mohm, 306 squares); kept narrow
+* so that its own capacitance adds little to OUT
 xro   OUT  VCM  VSS  rhigh w=0.5u l=153u
 
 * wire loads

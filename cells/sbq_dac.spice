@@ -1,7 +1,8 @@
 * ==========================================================================
 * sbq_dac.spice                  6-bit steered mirror DAC for Ibias2
 * ==========================================================================
-* Each output gives (24 + code + HALF/2) x 1.25 nA with 100 nA into IREF.
+* I2A and I2B give (24 + code + HALF/2) x 1.25 nA with 100 nA into IREF, and
+* I2C twice that (CC3's OTA3 runs at twice Ibias2).
 * The bit sources are PB mirror units scaled to w=2u l=20u (10 nA, the
 * 100 nA/sq of the IREF bank). Small bits are series stacks of that unit and
 * large bits parallel units, so every matched device has one geometry.
@@ -89,7 +90,7 @@ xnc2  cm    sd    VSS   VSS   sg13_lv_nmos  w=1u    l=20u   as=0.34p ad=0.34p ps
 xnk1  sum   sum   sd    VSS   sg13_lv_nmos  w=4u    l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnk2  pg    sum   cm    VSS   sg13_lv_nmos  w=4u    l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* ---- output mirror: 4 units a leg, 64 um2 for 1 % output match -------------
+* ---- output mirror: 4 units a leg (8 for I2C), 64 um2 for 1 % output match --
 xpd1  pg    pg    VDD   VDD   sg13_lv_pmos  w=2u    l=8u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpd2  pg    pg    VDD   VDD   sg13_lv_pmos  w=2u    l=8u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpd3  pg    pg    VDD   VDD   sg13_lv_pmos  w=2u    l=8u    as=0.68p ad=0.68p ps=4.68u pd=4.68u

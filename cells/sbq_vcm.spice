@@ -1,9 +1,12 @@
 * ==========================================================================
-* sbq_vcm.spice                  VDD/2 reference with sbq_ota follower
+* sbq_vcm.spice                  VDD/2 reference, sbq_ota followers in parallel
 * ==========================================================================
 * The divider and the output are decoupled to both rails in equal halves,
-* so a supply ramp carries both nodes to VDD/2 before the follower is
-* biased. The follower then only removes offset and load error.
+* so a supply ramp carries both nodes to VDD/2 before the followers are
+* biased. The followers then remove offset and load error: their DC output
+* resistance, 2 n UT over the whole tail current, times the conveyors' DC
+* return current sets VCM's error, and 1/gm beside the decoupling sets the
+* ripple that the conveyors' leftover 20 kHz current leaves on VCM.
 
 .subckt sbq_vcm VCM PB VDD VSS
 
@@ -24,25 +27,39 @@ xrb4  rb3   VSS   VSS   rhigh         w=0.5u l=1155u b=0
 xcrt  ref   VDD   cap_cmim      w=40.8u l=40.8u
 xcrb  ref   VSS   cap_cmim      w=40.8u l=40.8u
 
-* ---- tail line: 1.5 PB units, 37.5 nA into the tail replica ----------------
+* ---- tail line: 7 PB units, 175 nA into a tail replica ----------------
 xpb1  nb    PB    VDD   VDD   sg13_lv_pmos  w=2u    l=8u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpb2  nb    PB    VDD   VDD   sg13_lv_pmos  w=1u    l=8u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnb   nb    nb    nbs   VSS   sg13_lv_nmos  w=1u    l=8u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpb2  nb    PB    VDD   VDD   sg13_lv_pmos  w=2u    l=8u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpb3  nb    PB    VDD   VDD   sg13_lv_pmos  w=2u    l=8u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpb4  nb    PB    VDD   VDD   sg13_lv_pmos  w=2u    l=8u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpb5  nb    PB    VDD   VDD   sg13_lv_pmos  w=2u    l=8u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpb6  nb    PB    VDD   VDD   sg13_lv_pmos  w=2u    l=8u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpb7  nb    PB    VDD   VDD   sg13_lv_pmos  w=2u    l=8u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnb   nb    nb    nbm   VSS   sg13_lv_nmos  w=2u    l=8u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnb2  nbm   nb    nbs   VSS   sg13_lv_nmos  w=2u    l=8u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnbs  nbs   VDD   VSS   VSS   sg13_lv_nmos  w=1u    l=1u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ---- follower: gm 0.55 uS, 110 nA ------------------------------------------
-* unused OUTN to VSS
-xbuf  ref   VCM   VCM   VSS   nb    VDD   VSS   VDD   VSS   sbq_ota
+* ---- followers: 4 x sbq_ota at 175 nA, unused OUTN to VSS --------------
+xbuf1 ref   VCM   VCM   VSS   nb    VDD   VSS   VDD   VSS   sbq_ota
+xbuf2 ref   VCM   VCM   VSS   nb    VDD   VSS   VDD   VSS   sbq_ota
+xbuf3 ref   VCM   VCM   VSS   nb    VDD   VSS   VDD   VSS   sbq_ota
+xbuf4 ref   VCM   VCM   VSS   nb    VDD   VSS   VDD   VSS   sbq_ota
 
-* ---- decoupling, 2 x 10 pF: 400 kohm at 20 kHz, unity gain near 5 kHz ------
-xcd1  VCM   VDD   cap_cmim      w=57.7u l=57.7u
-xcd2  VCM   VDD   cap_cmim      w=57.7u l=57.7u
-xcd3  VCM   VSS   cap_cmim      w=57.7u l=57.7u
-xcd4  VCM   VSS   cap_cmim      w=57.7u l=57.7u
+* ---- decoupling, 6 x 20 pF --------------------------------------------------
+* The conveyors' X currents and their Z copies lag each other by about two
+* degrees, which leaves 1 to 2 nA of 20 kHz current on VCM in every mode. With
+* 1/gm near 110 kohm at ss_hot, 40 pF left 0.16 mV of ripple (row 0.1 mV);
+* 120 pF brings the impedance at 20 kHz to about 60 kohm without more current.
+xcd1  VCM   VDD   cap_cmim      w=115.4u l=115.4u
+xcd2  VCM   VDD   cap_cmim      w=115.4u l=115.4u
+xcd3  VCM   VDD   cap_cmim      w=115.4u l=115.4u
+xcd4  VCM   VSS   cap_cmim      w=115.4u l=115.4u
+xcd5  VCM   VSS   cap_cmim      w=115.4u l=115.4u
+xcd6  VCM   VSS   cap_cmim      w=115.4u l=115.4u
 
 * ---- wire loads ------------------------------------------------------------
 xcwr  ref   VSS   cparasitic    c=10f
-xcwn  nb    VSS   cparasitic    c=5f
+xcwn  nb    VSS   cparasitic    c=10f
+xcwv  VCM   VSS   cparasitic    c=20f
 
 .ends sbq_vcm
-

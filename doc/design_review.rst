@@ -115,3 +115,129 @@ The second review found five further cases, S1 to S5.
      - A stop restores the last completed code, or the nominal code if there is none; DONE is
        high only when a completed code is in use.
      - logic bench, a stop at every bit
+
+Review of the first cut
+=======================
+
+The first cut on transistors was reviewed by reading its cells, benches, logic and measurements
+and by short runs on copies at the typical corner. It found eight cases, R10 to R17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - The mode shape error scaled each mode to its own passband and compared magnitude only: a
+       wire given as an all-pass read 0.0 dB, a non-inverting band-pass 0.0004 dB, a high-pass
+       6 dB low 0.0004 dB.
+     - high
+     - One common level for every mode (the low-pass gain at fp/10), the inverting ideal
+       band-pass, and the phase against the ideal at the shape points (mode_phase_err_deg, at
+       most 30 degrees).
+     - measurement tests (a wire as all-pass, a non-inverting band-pass, high-pass and low-pass
+       6 dB low, each failing); cal bench
+   * - R11
+     - The noise shares skipped every channel-noise source, whose name is a prefix of another,
+       and summed to 437 of 503 uVrms.
+     - medium
+     - Sources are summed by exact name and must add up to ngspice's total within 1%.
+     - post-processing test on a summary with a prefixed name and a repeated flicker line;
+       noise bench
+   * - R12
+     - The 70 C noise run used the 27 C code, so the filter sat 16% low in fp and the figure read
+       low.
+     - medium
+     - The typical codes at 27 C and 70 C both come from the cal bench (make typical-code), and
+       the noise deck takes the one of its temperature.
+     - noise bench at 70 C; typical-code script test
+   * - R13
+     - The loops bench measured stand-ins: a CMFB loop with an eighth of the cell's tail, no
+       kickback capacitors and resistors for its switches.
+     - medium
+     - Every loop is read on its own cell as T = H/(1 - H) of its closed follower: the conveyor's
+       A and B loops on the conveyor (drawn and extracted, once the configuration simulates it),
+       the detector's CMFB on sbq_comparator with the clock low and high, the VCM follower on
+       sbq_vcm.
+     - loops bench (row loops)
+   * - R14
+     - The calibration transient ran at reltol 1e-3 (0.6 mV at OUT) against a 0.21 mV decision.
+     - medium
+     - The transient runs at reltol 1e-4. At 1e-3 the held code split from the 1e-4 run at the
+       first decision.
+     - cal bench
+   * - R15
+     - Nothing bounded the strobe delay against the edge at which the logic reads DEC.
+     - medium
+     - The comparator bench prints the margin from the latch's decision to that edge.
+     - comparator bench, rows strobe_margin and strobe_margin_mismatch
+   * - R16
+     - The VCM follower's 1.8 Mohm could not hold the conveyors' 30 to 40 nA of DC return
+       current, and an overload could push 118 nA into it.
+     - high
+     - VCM's DC output resistance is held at 125 kohm or less, its error across the mismatch
+       run is printed, and a 300 mV input step in LP at code 63 must leave OUT and VCM within
+       1 mV of their settled values after 300 us.
+     - vcm bench (row vcm_stiff); br bench under mismatch (row vcm_mismatch); overload bench
+   * - R17
+     - The reason given for br_depth at ss_cold was the circuit's, but the deck's operating
+       point failed; a supply ramp brings the filter to its working point.
+     - low
+     - The decks take their operating point from Newton, and where it fails from the end of a
+       transient from zero with the sources on (ngspice's optran).
+     - br bench at ss_cold (rows br_depth and br_notch)
+
+Second review of the plan
+=========================
+
+After the first cut's figures the plan's budgets were reviewed again. It found five cases, R18
+to R22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R18
+     - Current spent on CC3's OTAs 4 to 6 bought no noise, and scaling alone left at least
+       207 uVrms of white noise.
+     - high
+     - Mirrors and diode loads at an inversion coefficient of about 2 to 7 with 6 um2 each,
+       impedance scaled by 2, CC3's OTA3 at twice Ibias2 with OTAs 4 and 5 on a 200 nA line and
+       OTA6 at 100 nA; a budget per device class (design notes, section 8).
+     - noise bench (row noise)
+   * - R19
+     - The slow mirrors' lag outside the filter loop moves the detector's zero from fp by
+       phi/(2 Qp), which no lead inside the loop cancels.
+     - high
+     - The low-pass path's lag (CC3) is replicated ahead of the detector by sbq_lagrep, a
+       follower of sbq_ota on CC3's node-B line with a MIM load; node B's capacitor gets a
+       series resistor so that it can be small. Devices longer than 10 um are series stacks.
+     - lag bench at every corner (row cal_zero); cal bench (rows fp_cal, fp_cal_mismatch)
+   * - R20
+     - The VCM line's 0.8 uA could not buy the 125 kohm that the return current needs.
+     - medium
+     - VCM is budgeted as its rows need and tied to the measured return current.
+     - vcm bench; br bench under mismatch; idd row
+   * - R21
+     - The decision-noise allowance broke the 5% budget, and a bench expecting the nearest code
+       fails a correct search with an injected offset.
+     - high
+     - Left to the model and the logic bench, which come with the model.
+     - open: pending items decision_noise and model
+   * - R22
+     - Work orders that could not be closed: CI green only beside the shared documents, an
+       overload recovery without a pass figure, noise settled after the sizes it changes.
+     - medium
+     - CI passes on a clean clone with and without the shared documents beside it; recovery
+       within 1 mV 300 us after a 300 mV step; the scaling, inversion level and areas settled
+       first (design notes, section 8).
+     - .ci/run; overload bench; design notes

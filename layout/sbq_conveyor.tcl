@@ -1,5 +1,5 @@
 # ============================================================================
-# sbq_conveyor.tcl                 layout of the conveyor: six sbq_ota, two MIM
+# sbq_conveyor.tcl                 layout of the conveyor: six sbq_ota, two MIM, one rhigh
 # ============================================================================
 # Run by Magic with the kit's sg13g2 technology (make gds):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
@@ -26,7 +26,11 @@
 #   VDD rail       Metal1 over an N+ well tie along the whole cell
 # The conveyor: the six OTAs abut in one row (their rails join), the conveyor's
 # channel of Metal3 tracks runs below them, CA stands left of the row and CB
-# right of it, each beside the OTAs of its node.
+# right of it, each beside the OTAs of its node, with CB's series resistor RB
+# right of CB. RB is the generator's four straight rhigh segments of RB_L/4 in
+# one guard ring, joined in series on Metal1 (no bend, so each segment keeps
+# the generator's l and w). Magic's GDS output leaves rhigh without nSD and
+# EXTBlock; layout/rhigh_layers.py adds both after the GDS is written.
 #
 # What is matched, and how:
 #   - Input pair M1/M2: each drawn as two W_PAIR/2 halves in the order
@@ -60,7 +64,9 @@ set W_NS    2.0 ; set L_NS    1.0   ;# NMOS mirror enable switches
 set W_CL    0.5 ; set L_CL    1.0   ;# PMOS off-state clamps
 set W_LK    0.5 ; set L_LK    1.0   ;# NMOS off-state leakers
 set CA_W   28.0 ; set CA_L   28.0   ;# MIM from A to Y1
-set CB_W   26.0 ; set CB_L   26.0   ;# MIM from B to VSS
+set CB_W   15.0 ; set CB_L   15.0   ;# MIM from B (top plate) to bz
+set RB_W    0.5 ; set RB_L  153.0   ;# rhigh from bz to VSS, drawn as RB_N series segments
+set RB_N    4                       ;# 38.25 um each: the ring stands as tall as the OTA row
 
 # ---- drawing rules used below (um)
 set PITCH   0.6     ;# Metal3 track pitch in the OTA: 0.3 wide, 0.3 apart
@@ -522,7 +528,7 @@ foreach {inst inp inn outp outn nb en enb} $otas {
 set row_end [expr {6 * $ota_w}]
 
 # ---- compensation capacitors at the two ends of the row, each beside the OTAs
-# of its node: CA (A, Y1) left of OTA1, CB (B, VSS) right of OTA6
+# of its node: CA (A, Y1) left of OTA1, CB (B, bz) right of OTA6 and RB (bz, VSS) right of CB
 # cap: top plate (TopMetal1) to the left through TopVia1 onto a Metal5 island,
 # bottom plate (Metal5) through a tab below; both reach the channel on Metal4.
 proc mim {inst w l xc yc top bottom} {
@@ -544,22 +550,89 @@ proc mim {inst w l xc yc top bottom} {
     paintbox m4 [expr {$cx - 0.1}] [expr {$ty - 0.1}] [expr {$cx + 0.1}] [expr {$yc - 1.8}]
     via3_at $cx $ty
     lappend tracks(T,$top) $cx
-    # bottom plate: Metal5 tab below, Via4, Metal4 down
+    # bottom plate: Metal5 tab below, Via4, Metal4 down (to a track, or with
+    # bottom "" left to the caller at the returned point)
     set bx [expr {$xc + $h - 0.5}]
     set by [expr {$yc - $v - 0.6}]
     paintbox m5 [expr {$bx - 0.5}] [expr {$by - 1.6}] [expr {$bx + 0.5}] [expr {$by + 0.1}]
     via4_at $bx [expr {$by - 1.1}]
+    if {$bottom eq ""} { return [list [expr {$xc + $h + 0.6}] $bx [expr {$by - 1.1}]] }
     set ty [track_y T $bottom]
     paintbox m4 [expr {$bx - 0.1}] [expr {$ty - 0.1}] [expr {$bx + 0.1}] [expr {$by - 0.9}]
     via3_at $bx $ty
     lappend tracks(T,$bottom) $bx
-    return [expr {$xc + $h + 0.6}]
+    return [list [expr {$xc + $h + 0.6}] $bx [expr {$by - 1.1}]]
 }
 set yc [expr {$ota_h / 2.0}]
 set xa [expr {-3.0 - $CA_W / 2.0 - 0.6}]
 mim xca $CA_W $CA_L $xa $yc A Y1
 set xb [expr {$row_end + 3.0 + 3.6 + $CB_W / 2.0}]
-mim xcb $CB_W $CB_L $xb $yc B VSS
+lassign [mim xcb $CB_W $CB_L $xb $yc B ""] cb_right bzx bzy
+
+# ---- RB: bz to VSS, right of CB. The generator's segments stand at a pitch of
+# w + 0.48 um with their contact pads labelled R1_k (top) and R2_k (bottom);
+# Metal1 joins R1_0-R1_1, R2_1-R2_2 and R1_2-R1_3, so both ends are at the bottom:
+# R2_0 is bz, R2_3 is VSS. No generator vias on the pads: the Via1s here are the only ones.
+set rbcell [magic::gencell_makecell sg13g2::rhigh w $RB_W l [expr {$RB_L / $RB_N}] \
+                nx $RB_N snake 0 bar 0 guard 1 vias 0 m 1]
+load $rbcell
+select top cell
+lassign [box values] rbx1 rby1 rbx2 rby2
+set rpad {}
+for {set k 0} {$k < $RB_N} {incr k} {
+    foreach t {R1 R2} {
+        findlabel ${t}_$k
+        lassign [box values] lx1 ly1 lx2 ly2
+        # the pad (Metal1, 0.29 um tall) is centred 0.04 um inward of its label
+        # (read from the generator's GDS)
+        set py [expr {($ly1 + $ly2) / 2.0}]
+        set py [expr {$py + ($t eq "R1" ? -0.04 : 0.04)}]
+        lappend rpad ${t}_$k [list [expr {($lx1 + $lx2) / 2.0}] $py]
+    }
+}
+load $edit_cell
+# the ring's top at the OTA row's top edge, 1.0 um of space right of CB
+set xr [snap [expr {$cb_right + 1.0 - $rbx1}]]
+set yr [snap [expr {$ota_h - $rby2}]]
+box 0 0 0 0
+getcell $rbcell child 0 0 parent [um $xr] [um $yr]
+identify xrb
+proc rpad_at {name} {
+    global rpad xr yr
+    lassign [dict get $rpad $name] px py
+    return [list [snap [expr {$xr + $px}]] [snap [expr {$yr + $py}]]]
+}
+# series links on Metal1 over the pads
+proc rlink {a b} {
+    lassign [rpad_at $a] xa ya
+    lassign [rpad_at $b] xb yb
+    paintbox m1 [expr {$xa - 0.23}] [expr {$ya - 0.145}] [expr {$xb + 0.23}] [expr {$ya + 0.145}]
+}
+for {set k 0} {$k < $RB_N - 1} {incr k} {
+    set t [expr {($k % 2) ? "R2" : "R1"}]
+    rlink ${t}_$k ${t}_[expr {$k + 1}]
+}
+if {$RB_N % 2 != 0} { error "RB_N must be even: both ends of RB at the bottom" }
+# bz: Via1 on R2_0's pad, Metal2 down 0.6 um (over the guard ring), Via2,
+# Metal3 left to under CB's bottom-plate tab, Via3, Metal4 up to its Via4
+lassign [rpad_at R2_0] zx zy
+via1_at $zx $zy
+set zr [expr {$zy - 0.6}]
+m2_strap $zx $zr $zy bz
+via2_at $zx $zr
+paintbox m3 [expr {$bzx - 0.15}] [expr {$zr - 0.15}] [expr {$zx + 0.15}] [expr {$zr + 0.15}]
+via3_at $bzx $zr
+paintbox m4 [expr {$bzx - 0.1}] $zr [expr {$bzx + 0.1}] $bzy
+# VSS: Metal1 from R2_3's pad down across the guard ring (a P+ substrate tie)
+# and 0.7 um beyond, Via1, Metal2 down to the VSS track
+lassign [rpad_at R2_3] vx vy
+set vb [expr {$yr + $rby1 - 0.7}]
+paintbox m1 [expr {$vx - 0.23}] [expr {$vb - 0.2}] [expr {$vx + 0.23}] [expr {$vy + 0.145}]
+via1_at $vx $vb
+set ty [track_y T VSS]
+m2_strap $vx $ty $vb VSS
+via2_at $vx $ty
+lappend tracks(T,VSS) $vx
 draw_tracks
 
 # ---- ports, in the schematic's order, on their Metal3 tracks at the left end
@@ -581,4 +654,11 @@ select top cell
 puts "sbq_conveyor: [box values] um"
 file mkdir [file dirname $gds_out]
 gds write $gds_out
+# nSD and EXTBlock over RB's body, which Magic's GDS output leaves out
+if {[catch {exec python3 [file join [file dirname [info script]] rhigh_layers.py] $gds_out} msg]} {
+    file delete $gds_out
+    puts "rhigh_layers.py failed: $msg"
+    quit -noprompt
+}
+puts $msg
 quit -noprompt

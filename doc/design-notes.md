@@ -271,3 +271,63 @@ at tt; with the same netlist and CMP_EN low it found the working point. The lag 
 takes its operating point from a 400 us transient from zero with the sources on (ngspice's
 optran, as the br deck does), and measures the detector's path (sbq_lagrep into an enabled
 sbq_comparator) on instances of its own.
+
+**8.8 Node B's capacitor in series with a resistor.** With 1.0 pF straight to VSS, B's pole
+gm4/CB near 200 kHz was the conveyor's main in-band lag (6.4 degrees from Y1 to Z at 20 kHz),
+and after calibration every mode missed its shape by 1.5 to 4.6 dB and 47 degrees at 4 fp (cal
+bench, tt). 0.34 pF in series with 0.49 Mohm of rhigh keeps the loop's margin through the zero
+near 0.5 MHz: 63 and 61 degrees on the B loops at ff_cold (loops bench), with the lag from Y1 to
+Z down to 3.7 to 3.9 degrees (conveyor bench, tt). The resistor stays below 1/gm4 of CC3's
+200 nA line. 0.15 pF with the same resistor left 51 and 47 degrees at tt. Qp fell to 0.60 with
+the loop's lag, and C2/C1 went from 4.5 to 3.4 (Qp 0.73 at tt, lag bench).
+
+## 9. Second cut: the detector, VCM and the drawn conveyor
+
+**9.1 The filter's OTA as the detector's preamp did not settle.** After the OTA's mirrors grew to
+6 um2 (L = 10 um) and its pair to 8u x 2u, auto-zero left the preamp input moving by 65 to 104 mV
+at the end of the phase and its output near a rail at every strobe; the residual read 0.58 mV and
+the calibration held code 43 at reltol 1e-4 and 16 at 1e-3 (comparator and cal benches, tt).
+Auto-zero closes the preamp in unity gain, whose loop the slow mirrors leave with little
+margin.
+
+**9.2 Design note 5.7 is switch charge.** Under mismatch (comparator bench, 10 samples, tt) the
+residual read 0.05 to 9.2 mV with the sign wrong in 8 of 9 valid samples. In sample 1 the preamp
+input steps by 1.15 mV when the sample switches open at t2 and by 0.26 mV when auto-zero opens at
+t1: mismatched minimum switches release unequal charge into about 16 fF at the preamp gate.
+
+**9.3 The 70 C noise run found no total.** Applying the 70 C code resets the circuit, after which
+ngspice names the integrated plot noise3, and `setplot noise2` read nothing. The deck reads the
+current plot.
+
+**9.4 A five-transistor follower for VCM had a built-in offset** of 3.5 mV at tt and 8.5 mV at
+ff_hot: one pair drain sits at VCM and the other at the PMOS diode, and the lv NMOS in weak
+inversion changes its current with drain voltage (2.1 mV with l = 10 um, and with an ideal
+mirror too). The same asymmetry gave a 6% gain error when such an OTA replaced the diode OTAs 2
+and 4 of the conveyor (conveyor bench, iz1_ix 0.940), which is why they stay sbq_ota.
+
+**9.5 A single-stage VCM follower left 0.31 to 0.33 mV of ripple at ss_hot** (0.05 at tt) in
+every mode, at 1/gm of about 90 kohm against about 3.6 nA of leftover 20 kHz current from the
+conveyors, whose X currents and their Z copies lag each other by the B pole. A two-stage
+follower of its own transistors met the row (0.016 to 0.040 mV), but the specification allows
+sbq_ota as the only amplifier cell, so VCM is built from sbq_ota and the leftover current is cut
+at its source (8.8).
+
+**9.6 The br deck at ss_cold after its operating-point fix.** `reset` before the low-pass run
+discarded the optran setting (the fit then found fp near 166 kHz), so it is issued again after
+each reset; ngspice's own supply ramp in optran ended in nan values at ss_cold, so the transient
+starts from a supply step; the step alone stopped with "timestep too small" at ff_cold in one
+run, so Newton is tried first; a fit over a 2 MHz sweep found no pole pair through the
+feedthrough above 300 kHz, so the sweep ends at 125 kHz.
+
+**9.7 Drawing the conveyor.** The kit's via procedures drew nothing when called with boxes in
+microns while they read internal units, so the script switches units around each call. Pads off
+the 5 nm grid rounded 0.2 um via boxes to 0.195 um, so every coordinate is snapped to 5 nm.
+Reading a device's terminal labels left that device as the edit cell, so the script reloads the
+top cell afterwards. Metal2 straps of two nets met in a channel where straps from the rows above
+and below reached overlapping tracks; nets from the row below now sit low and those from above
+high, and the script stops on any overlap. The first placement had 3.4 pF of wiring (A 352 fF,
+B 379 fF), because the ports were labelled at one edge and both capacitors stood at the far
+end; with labels where the tracks are, CA and CB beside their OTAs and a 1.0 um channel pitch,
+A and B carry about 110 fF each. Metal3 tracks with one connection broke the minimum area, so
+tracks are at least 0.6 um long. A saved .mag next to the script shadowed the drawn cell on the
+next run, so the script saves nothing and refuses to run beside one.
