@@ -161,6 +161,9 @@ alterparam b1a = {b1a}
 alterparam b2b = {b2b}
 alterparam b3a = {b3a}
 reset
+* Newton first; where it fails, the end of a 400 us transient from zero with
+* the sources on (ngspice's optran), issued again after each reset
+optran 1 1 1 0.1u 400u 0
 alter @vin[acmag] = 0
 tran 0.5u {IDD_SETTLE + IDD_WINDOW}
 meas tran idd avg i(vdd) from={IDD_SETTLE} to={IDD_SETTLE + IDD_WINDOW}

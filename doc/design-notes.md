@@ -237,8 +237,9 @@ pairs, at gm/Id near 15, remain the largest term. Longer NMOS mirrors (two 10 um
 series) would lower it again but double their gate area and slow the pole that the B loop's
 margin depends on.
 
-**8.3 Headroom.** The ota bench's common-mode room at ss_cold is 126 mV (at least 50), the
-tail stack and the 10 um mirrors included.
+**8.3 Headroom.** The ota bench's common-mode room is 126 mV at ss_cold and 56 mV at ss_hot
+(at least 50), where the upper side of the OTAs on the 220 nA and NBK lines is the least: the
+tail stack and the 10 um PMOS loads (VSG near 0.47 V at 50 nA) take it.
 
 **8.4 The compensation had to grow with the mirrors.** At 6 um2 the PMOS pole sits near 0.4 MHz
 at 50 nA a branch, and the inner loops read 17 to 25 degrees with the first cut's 123 fF and
@@ -309,8 +310,10 @@ and 4 of the conveyor (conveyor bench, iz1_ix 0.940), which is why they stay sbq
 every mode, at 1/gm of about 90 kohm against about 3.6 nA of leftover 20 kHz current from the
 conveyors, whose X currents and their Z copies lag each other by the B pole. A two-stage
 follower of its own transistors met the row (0.016 to 0.040 mV), but the specification allows
-sbq_ota as the only amplifier cell, so VCM is built from sbq_ota and the leftover current is cut
-at its source (8.8).
+sbq_ota as the only amplifier cell. VCM is now four sbq_ota followers at 175 nA of tail, with
+120 pF of decoupling: after the B network of 8.8 cut the leftover current to about 1.5 nA, 40 pF
+still left 0.157 mV at ss_hot and 120 pF leaves 0.082 mV (ripple bench, worst mode AP; vcm bench:
+114 kohm DC at ss_hot, 54 kohm at 20 kHz, 89 degrees, 2.4 uA).
 
 **9.6 The br deck at ss_cold after its operating-point fix.** `reset` before the low-pass run
 discarded the optran setting (the fit then found fp near 166 kHz), so it is issued again after
