@@ -164,6 +164,7 @@ reset
 * Newton first; where it fails, the end of a 400 us transient from zero with
 * the sources on (ngspice's optran), issued again after each reset
 optran 1 1 1 0.1u 400u 0
+op
 alter @vin[acmag] = 0
 tran 0.5u {IDD_SETTLE + IDD_WINDOW}
 meas tran idd avg i(vdd) from={IDD_SETTLE} to={IDD_SETTLE + IDD_WINDOW}

@@ -44,21 +44,22 @@ vphi  phi   0    pwl(0 {d0} 216u {d0} 217u {dp} 266u {dp} 267u {dn} 316u {dn} 31
 vth   theta 0    dc 0
 * the clock crosses mid-supply 10 ns into its 20 ns edges
 bsrc  src   0    v = {vdd/2} - amp*sin(2*pi*fclk*(time - 10n) + v(phi) + v(theta))
-* source impedance: R_out as drawn in the filter, and the 50 fF load
-xrsrc src   in   0    rhigh w=0.5u l=306u
+* source impedance: sbq_lagrep's source network ahead of IN (R_out as drawn
+* in the filter, and 50 fF)
+xrsrc src   in   0    rhigh w=0.5u l=153u
 xcld  in    0    cap_cmim w=5.77u l=5.77u
 
-* reference branch: OUT as loaded by the detector's 24 fF and wiring, no switching
-xrref src   inr  0    rhigh w=0.5u l=306u
+* reference branch: IN as loaded by the detector's Cc (296 fF) and wiring, no switching
+xrref src   inr  0    rhigh w=0.5u l=153u
 xcrl  inr   0    cap_cmim w=5.77u l=5.77u
-xcrc  inr   0    cap_cmim w=4u l=4u
+xcrc  inr   0    cap_cmim w=14u l=14u
 xcrw  inr   0    cparasitic c=2f
 
 * the same branch driven for AC, to measure its lag at 20 kHz
 vlag  lags  0    dc {vdd/2} ac 1
-xrlag lags  lagn 0    rhigh w=0.5u l=306u
+xrlag lags  lagn 0    rhigh w=0.5u l=153u
 xcll  lagn  0    cap_cmim w=5.77u l=5.77u
-xclc  lagn  0    cap_cmim w=4u l=4u
+xclc  lagn  0    cap_cmim w=14u l=14u
 xclw  lagn  0    cparasitic c=2f
 
 * ---- clock and enable --------------------------------------------------------------
@@ -70,50 +71,10 @@ ren   ens   en   1k
 xdut  in vcm clk en dec pb vddc 0 sbq_comparator
 xcdec dec   0    cparasitic c=5f
 
-* ---- CMFB loop opened at the sink gates, preamp in auto-zero -------------------------
-xbt1  bt1   pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbt2  bt2   pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbt3  bt3   pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbt4  bt4   pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbt5  bt5   pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbt6  bt6   pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbt7  bt7   pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbt8  bt8   pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-vbt1  bt1   bnb  0
-vbt2  bt2   bnb  0
-vbt3  bt3   bnb  0
-vbt4  bt4   bnb  0
-vbt5  bt5   bnb  0
-vbt6  bt6   bnb  0
-vbt7  bt7   bnb  0
-vbt8  bt8   bnb  0
-xbnb  bnb   bnb  bnbs 0    sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbnbs bnbs  vdd  0    0    sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbpre bgp   bgn  bop  bon  bnb vdd 0 vdd 0 sbq_ota
-xbcm  bop   bon  vcm  bvc  bvg pb vdd 0 vdd 0 sbq_comparator_cmfb
-xblat bop   bon  0    blp  bln vdd 0 sbq_latch
-xbkp  bop   0    cap_cmim w=3.2u l=3.2u
-xbkn  bon   0    cap_cmim w=3.2u l=3.2u
-raz1  bgp   bon  2k
-raz2  bgn   bop  2k
-xbcp  bgp   vcm  cap_cmim w=4u l=4u
-xbcn  bgn   vcm  cap_cmim w=4u l=4u
-lbrk  bvc   bvg  1g
-cinj  bvg   inj  1
-vinj  inj   0    dc 0 ac 1
-
 .control
 set num_threads=1
 
-* ---- CMFB loop gain ----
 ac dec 20 1k 1g
-let tloop = -v(bvc)/v(bvg)
-let tdb   = db(tloop)
-let tph   = 180/pi*cph(tloop)
-meas ac fc  when tdb=0 fall=1
-meas ac phc find tph at=fc
-let cmfb_pm_deg = 180 + phc
-echo "cmfb_pm_deg = $&cmfb_pm_deg"
 meas ac lagr find vp(lagn) at=20k
 let theta = -lagr
 set theta_rad = "$&theta"
@@ -188,12 +149,58 @@ let idd_off_na = -iavg_off*1e9
 let strobe_us = (ts3 - 200u)*1e6
 let cm_err_mv = (cm3 - v(vcm)[0])*1e3
 
+* ---- strobe margin: read edge minus the latch's decision, every decision cycle ----
+* The logic reads DEC at the falling CLK edge 25 us after t2. The decision is
+* the first time after the strobe that either latch output passes mid-supply;
+* a latch still undecided when its strobe falls finds the next cycle's
+* decision, and a cycle with no decision at all gives a margin near -1 s, so
+* neither reads as a pass. Cycle 3 decides on the residual offset alone.
+let half  = v(vdd)[0]/2
+let lmax  = 0.5*(v(xdut.lp) + v(xdut.ln) + abs(v(xdut.lp) - v(xdut.ln)))
+let strobe_margin_us = 1e6
+let strobe_delay_max_us = 0
+let latch_time_max_us = 0
+foreach k 5 6 7 8 9 10 11
+  meas tran tsk when v(xdut.strobe)=0.6 rise=$k
+  meas tran t2k when v(clk)=0.5*v(vdd) rise=$k
+  let late = time gt tsk
+  let tdec = vecmin(time + (1 - late*(lmax gt half)))
+  let tread = vecmin(time + (1 - late*(v(clk) lt half)))
+  let margin = (tread - tdec)*1e6
+  if margin lt strobe_margin_us
+    let strobe_margin_us = margin
+  end
+  if (tsk - t2k)*1e6 gt strobe_delay_max_us
+    let strobe_delay_max_us = (tsk - t2k)*1e6
+  end
+  if (tdec - tsk)*1e6 gt latch_time_max_us
+    let latch_time_max_us = (tdec - tsk)*1e6
+  end
+end
+
+* auto-zero settling: how far the preamp's gate difference still moves in the
+* last 2 us before each t1
+let az_move_mv = 0
+let gd = v(xdut.gp) - v(xdut.gn)
+foreach k 5 6 7 8 9 10
+  meas tran tfk when v(clk)=0.5*v(vdd) fall=$k
+  let ta = tfk - 2u
+  let tb = tfk - 0.1u
+  meas tran ga find gd at=$&ta
+  meas tran gb find gd at=$&tb
+  if abs(gb - ga)*1e3 gt az_move_mv
+    let az_move_mv = abs(gb - ga)*1e3
+  end
+end
+echo "info: az_move_mv = $&az_move_mv"
 echo "resid_offset_mv = $&resid_offset_mv"
+echo "strobe_margin_us = $&strobe_margin_us"
 echo "sign_ok = $&sign_ok"
 echo "preamp_gain_db = $&preamp_gain_db"
 echo "idd_cal_ua = $&idd_cal_ua"
 echo "idd_off_na = $&idd_off_na"
 echo "info: OUT changes $&dpos_mv and $&dneg_mv mV, lag $theta_rad rad"
 echo "info: strobe $&strobe_us us after t2, decisions at +-2 mV $&dec8 $&dec9 V"
+echo "info: strobe at most $&strobe_delay_max_us us after t2, latch decided at most $&latch_time_max_us us after its strobe"
 .endc
 .end

@@ -125,23 +125,33 @@ xsmp_n smp    smpb   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05
 xsmp_p smp    smpb   VDD  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * ---- sample switches and coupling capacitors, both sides alike ----------------
-* Cc sets the load on OUT (24 fF of the 30 fF allowed); near-minimum switches
-* keep the charge they release small against Cc
+* The detector's IN is fed by sbq_lagrep (a follower, then R_out and 50 fF), so
+* Cc is bounded by that cell's lag, which its capacitor re-centres, not by OUT.
+* Cc = 300 fF, with 75 fF from each preamp gate to VSS: after t1 the gate is
+* floating, and the charge the sample switch releases at t2 divides over the
+* gate node's own capacitance, not over Cc in series with it. With Cc = 24 fF
+* and only the pair's gate there, that charge's mismatch left 0.05 to 9.2 mV of
+* residual offset under mismatch. The hold capacitor and the gate's own
+* capacitance take about a quarter of the signal.
 * The VCM side samples through a replica of the filter output (R_out and the
 * 50 fF load): with VCM's low impedance there instead, switch charge splits
-* unlike IN's and left 1.7 mV of offset.
-xrrep  VCM    rep    VSS  rhigh w=0.5u l=306u
+* unlike IN's and left 1.7 mV of offset. The replica follows R_out as drawn
+* in sbq_biquad (l = 153 um since the impedance was scaled down by 2), which
+* is also sbq_lagrep's source network ahead of IN.
+xrrep  VCM    rep    VSS  rhigh w=0.5u l=153u
 xcrep  rep    VSS    cap_cmim w=5.77u l=5.77u
 xss_pn IN     smp    ap   VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xss_pp IN     smpb   ap   VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xsd_pn ap     smpb   ap   VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xsd_pp ap     smp    ap   VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xccp   ap     gp     cap_cmim w=4u l=4u
+xccp   ap     gp     cap_cmim w=14u l=14u
 xss_nn rep    smp    an   VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xss_np rep    smpb   an   VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xsd_nn an     smpb   an   VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xsd_np an     smp    an   VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xccn   an     gn     cap_cmim w=4u l=4u
+xccn   an     gn     cap_cmim w=14u l=14u
+xchp   gp     VSS    cap_cmim w=7u l=7u
+xchn   gn     VSS    cap_cmim w=7u l=7u
 
 * ---- auto-zero switches: each input to the output of opposite sign --------------
 * T-switches: while the preamp output swings between t1 and t2 a single off
@@ -165,7 +175,11 @@ xam_np mn     az     VCM  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10
 xad_nn gn     azb    gn   VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xad_np gn     az     gn   VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
-* ---- preamp: 200 nA tail (eight PB units) into a tail replica ---------------------
+* ---- preamp: sbq_ota, 200 nA tail (eight PB units) into a tail replica ---------
+* The preamp is the IP's one amplifier cell. Its mirrors (6 um2, L = 10 um)
+* put poles near 0.4-1 MHz; in auto-zero the outputs' 75 fF, Cc and the latch
+* keep the unity-gain loop below them, and the gate difference settles to
+* 0.004 mV in the last 2 us of the 8 us auto-zero phase (tt).
 xpt1   pt1    PB     VDD  VDD sg13_lv_pmos w=2u   l=8u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpt2   pt2    PB     VDD  VDD sg13_lv_pmos w=2u   l=8u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpt3   pt3    PB     VDD  VDD sg13_lv_pmos w=2u   l=8u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -182,7 +196,9 @@ xps5   nbo    enb    pt5  VDD sg13_lv_pmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p 
 xps6   nbo    enb    pt6  VDD sg13_lv_pmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xps7   nbo    enb    pt7  VDD sg13_lv_pmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xps8   nbo    enb    pt8  VDD sg13_lv_pmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnbo   nbo    nbo    nbos VSS sg13_lv_nmos w=1u   l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* replica of the OTA's stacked tail (two w=2u l=8u)
+xnbo   nbo    nbo    nbom VSS sg13_lv_nmos w=2u   l=8u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnbo2  nbom   nbo    nbos VSS sg13_lv_nmos w=2u   l=8u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * replica of the tail switch, gated like it (no gate current when off)
 xnbos  nbos   CMP_EN VSS  VSS sg13_lv_nmos w=1u   l=1u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnboc  nbo    enb    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
@@ -200,10 +216,23 @@ xcmfb  outp   outn   VCM  vc   vc  PB CMP_EN enb VDD VSS sbq_comparator_cmfb
 * tail slows the second stage until it loses the race with the first.
 xhl    vdl    enb    VDD  VDD sg13_lv_pmos w=2u   l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcdl   vdl    VSS    cap_cmim w=20u l=20u
-* kickback: the latch pair's Cgd steps at the strobe reached the high-
-* impedance preamp outputs unequally and cancelled a 30 mV input (metastable)
-xckp   outp   VSS    cap_cmim w=3.2u l=3.2u
-xckn   outn   VSS    cap_cmim w=3.2u l=3.2u
+* Output capacitors, 75 fF each: they set the preamp's unity-gain bandwidth in
+* auto-zero under its mirror poles, give the CMFB its dominant pole, and take
+* the latch pair's Cgd steps at the strobe (kickback, which once cancelled a
+* 30 mV input). With Cc = 150 fF, the gain at the strobe was 46.9 dB with
+* 75 fF here and 45.3 dB with 150 fF.
+xckp   outp   VSS    cap_cmim w=7u l=7u
+xckn   outn   VSS    cap_cmim w=7u l=7u
+* Output equaliser, closed from t1 to t2 (smp high, az low). The preamp need
+* not amplify while OUT moves between the samples; left free it swung rail to
+* rail there and was still recovering at the strobe, from the same side every
+* cycle (0.1 V at the outputs, 0.6 mV at the input). Released at t2, the
+* outputs start balanced and integrate the held input alone. Series pairs make
+* the AND of the two phases; their charge lands on both outputs alike.
+xeq_n1 outp   smp    eqn  VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xeq_n2 eqn    azb    outn VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xeq_p1 outp   smpb   eqp  VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xeq_p2 eqp    az     outn VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xlat   outp   outn   strobe lp ln vdl VSS sbq_latch
 * NOR SR latch; enb clears it so DEC starts low
 xq_n1  q      ln     VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
