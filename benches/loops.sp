@@ -61,9 +61,9 @@ let pm_min_deg = 360
 
 * opened loops: T = -v(return)/v(injected), one source on at a time
 
-* operating point from a 200 us transient from zero with the sources on
-* (ngspice's optran): Newton from zero fails on some of these instances
-optran 0 0 0 0.1u 200u 0
+* operating point by Newton, and where it fails from the end of a 200 us
+* transient from zero with the sources on (ngspice's optran)
+optran 1 1 1 0.1u 200u 0
 * conveyor loops: T = H/(1 - H) from the VCM pin to each node
 alter @vcma[acmag] = 1
 ac dec 40 1k 1g
