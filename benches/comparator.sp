@@ -7,7 +7,10 @@
 
 * More operating-point iterations: at ss_cold the default limits ended every
 * stepping method unconverged, and the AC of the CMFB loop then ran on a wrong point.
-.option itl1=1000 itl6=200
+* The detector starts disabled, with switch-isolated nodes that only their
+* junctions tie down: at ss_cold no operating point converged until every
+* node got 1e12 ohm to ground (ngspice's rshunt, 0.6 pA at mid-supply).
+.option itl1=1000 itl6=200 rshunt=1e12
 
 .param amp = 15m
 .param fclk = 20k

@@ -30,7 +30,24 @@ shelfbiquad start-up of the bias lines and VCM from a supply ramp
 * level come up with it, as the chip's supply brings up its reference
 vdd    vdd   0   PWL(0 0 {tr} {vdd})
 vss    vss   0   0
-iref   iref  0   PWL(0 0 {tr} 100n)
+
+* reference: a 100 nA NMOS sink mirror, cascoded, with its 10 kohm of source resistance,
+* as a reference cell drives IREF. A bare current source pulls IREF below
+* ground while the PMOS diode bank is still off, and the run stopped on it
+* (timestep too small at IREF, ff_cold); the mirror leaves the triode region
+* only when IREF can carry the current, as a real sink does.
+* The output is cascoded so that its drain sits at the diode's voltage: a
+* plain 1:1 mirror gave 119 to 136 nA into the IREF bank (drain at 0.66 to
+* 1.04 V against the diode's 0.15 to 0.26 V).
+iset   0     rd    PWL(0 0 {tr} 100n)
+iset2  0     rc    PWL(0 0 {tr} 100n)
+xmr1   rd    rd    vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmr2   irefm rd    vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmr4   rc    rc    rcm vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmr5   rcm   rcm   vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmr3   irefo rc    irefm vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+rref   iref  irefo 10k
+xcpin  iref  vss   cparasitic c=100f
 
 * input through the source's 10 kohm at mid-supply, output on its 50 fF load
 vin    in_s  0   PWL(0 0 {tr} {vdd/2})

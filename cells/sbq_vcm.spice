@@ -45,17 +45,22 @@ xbuf2 ref   VCM   VCM   VSS   nb    VDD   VSS   VDD   VSS   sbq_ota
 xbuf3 ref   VCM   VCM   VSS   nb    VDD   VSS   VDD   VSS   sbq_ota
 xbuf4 ref   VCM   VCM   VSS   nb    VDD   VSS   VDD   VSS   sbq_ota
 
-* ---- decoupling, 6 x 20 pF --------------------------------------------------
+* ---- decoupling, 10 x 20 pF -------------------------------------------------
 * The conveyors' X currents and their Z copies lag each other by about two
-* degrees, which leaves 1 to 2 nA of 20 kHz current on VCM in every mode. With
-* 1/gm near 110 kohm at ss_hot, 40 pF left 0.16 mV of ripple (row 0.1 mV);
-* 120 pF brings the impedance at 20 kHz to about 60 kohm without more current.
+* degrees, which leaves about 2 nA of 20 kHz current on VCM in every mode. 20
+* kHz lies above the followers' 10 to 18 kHz unity-gain frequency, so the
+* capacitance sets VCM's impedance there: 120 pF left 0.105 to 0.116 mV of
+* ripple on the drawn conveyor (row 0.1 mV), 200 pF about 35 kohm.
 xcd1  VCM   VDD   cap_cmim      w=115.4u l=115.4u
 xcd2  VCM   VDD   cap_cmim      w=115.4u l=115.4u
 xcd3  VCM   VDD   cap_cmim      w=115.4u l=115.4u
-xcd4  VCM   VSS   cap_cmim      w=115.4u l=115.4u
-xcd5  VCM   VSS   cap_cmim      w=115.4u l=115.4u
+xcd4  VCM   VDD   cap_cmim      w=115.4u l=115.4u
+xcd5  VCM   VDD   cap_cmim      w=115.4u l=115.4u
 xcd6  VCM   VSS   cap_cmim      w=115.4u l=115.4u
+xcd7  VCM   VSS   cap_cmim      w=115.4u l=115.4u
+xcd8  VCM   VSS   cap_cmim      w=115.4u l=115.4u
+xcd9  VCM   VSS   cap_cmim      w=115.4u l=115.4u
+xcd10 VCM   VSS   cap_cmim      w=115.4u l=115.4u
 
 * ---- wire loads ------------------------------------------------------------
 xcwr  ref   VSS   cparasitic    c=10f

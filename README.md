@@ -8,10 +8,11 @@ IP runs from 1.08 to 1.32 V over 0 to 70 C. The filter is the controlled-gain cu
 differential difference current conveyor biquad of "New Reconfigurable Universal SISO Biquad Filter
 Implemented by Advanced CMOS Active Elements" (SMACD 2018), built here from subthreshold OTAs.
 
-This is a first cut on transistors: every analog block and the calibration logic exist and run
-together in ngspice, and the whole circuit calibrates at the typical corner. Several rows of the
-specification are still open. Section 2 lists every figure with its run, and signoff/pending lists
-what is open and why.
+This is the second cut on transistors. The OTA's mirrors are sized for noise and matching, the
+filter's impedance is scaled by two, a replica of the low-pass path's lag sits ahead of the
+detector, VCM is stiff, and the conveyor is drawn: every bench simulates its three instances from
+the extracted layout. Several rows of the specification are still open. Section 2 lists every
+figure with its run, and signoff/pending lists what is open and why.
 
 ## 1. Block diagram
 
@@ -32,7 +33,7 @@ what is open and why.
                             +-----------------------------------------+   |
  CLK (20 kHz) -------------------------------------------> +----------------+
                                                            | sbq_comparator |--> DEC
-                                                           +----------------+
+                                      OUT --> sbq_lagrep -->+----------------+
  RST_N, EN, MODE[2:0] --> sbq_cal (SystemVerilog SAR) <-- DEC
                           --> CODE[5:0], HALF, EN_B1A, EN_B2B, EN_B3A, CMP_EN, DONE
 ```
@@ -41,7 +42,10 @@ Each conveyor is six sbq_ota instances. OTAs 1 and 2 copy Y1 - Y2 to node A, OTA
 follower whose transconductance sets R_X, and OTAs 4, 5 and 6 copy the X current to the Z outputs
 with gains Ba = I6/I4 and Bb = I5/I4. CC1 and CC2 with C1 and C2 form the two-integrator loop.
 CC3 and the gated outputs of CC1 and CC2 sum the low-pass, band-pass and high-pass terms into
-R_out. Then fp = sqrt(B2a/(RX1 RX2 C1 C2))/(2 pi) and Qp = sqrt(B2a RX1 C1/(RX2 C2)).
+R_out. Then fp = sqrt(B2a/(RX1 RX2 C1 C2))/(2 pi) and Qp = sqrt(B2a RX1 C1/(RX2 C2)). The detector samples OUT through sbq_lagrep, an
+sbq_ota follower whose pole tracks the lag of CC3's node B, so that the calibration's zero falls
+on the low-pass fp at every corner. sbq_ota is the only amplifier cell: the conveyors, VCM's
+four followers, the lag replica and the detector's preamp are all instances of it.
 
 ## 2. Results
 
@@ -121,10 +125,11 @@ Two commands do all set-up and run the IP:
 | command     | what it does                                                                  |
 | ----------- | ----------------------------------------------------------------------------- |
 | `make demo` | calibrates sbq_top at the typical corner, prints code, cycles and fp, and writes doc/cal_tt.png |
-| `make test` | measurement tests, the logic benches, then `signoff run signoff/shelfbiquad.toml` |
+| `make test` | measurement tests, the logic benches, the layout-rule script on the drawn conveyor, then `signoff run` of signoff/sbq_conveyor.toml and signoff/shelfbiquad.toml |
 
-The project needs ngspice, Icarus Verilog and `signoff`, the sign-off command of this design
-flow, on the path, and the IHP SG13G2 kit under $PDK_ROOT. Python packages are installed from
+The project needs ngspice, Icarus Verilog, Magic, netgen, KLayout and `signoff`, the sign-off
+command of this design flow, on the path, and the IHP SG13G2 kit under $PDK_ROOT. `make gds`
+draws the conveyor (layout/sbq_conveyor.tcl) into build/gds; the GDS is never committed. Python packages are installed from
 requirements.txt. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
@@ -136,9 +141,11 @@ band-reject, distortion and noise benches use into benches/typical_code.inc.
 | folder      | contents                                                            |
 | ----------- | ------------------------------------------------------------------- |
 | cells/      | hand-written SPICE subcircuits, one block a file                    |
+| layout/     | Magic Tcl script of the drawn conveyor, its GDS post-step, PNG render |
+| scripts/    | typical code, crossing runs, the layout-rule script (LU.b, wide-line spacing) |
 | rtl/        | calibration logic and its d_cosim wrapper                           |
 | benches/    | ngspice benches and the whole-circuit calibration bench             |
 | sbq/        | measurements of fp, Qp, notch, mode shape, THD and noise shares     |
-| tests/      | measurement tests, logic benches (tests/logic)                      |
+| tests/      | measurement and layout-rule tests, logic benches, planted faults    |
 | signoff/    | sign-off configuration, the locked limits and the pending list      |
 | doc/        | design notes, review tables, crossing runs, plots                   |

@@ -334,3 +334,29 @@ end; with labels where the tracks are, CA and CB beside their OTAs and a 1.0 um 
 A and B carry about 110 fF each. Metal3 tracks with one connection broke the minimum area, so
 tracks are at least 0.6 um long. A saved .mag next to the script shadowed the drawn cell on the
 next run, so the script saves nothing and refuses to run beside one.
+
+**9.8 The detector back on sbq_ota.** With the quiet sbq_ota as preamp the outputs swung rail to
+rail between t1 and t2 and were still recovering at the strobe, always from the same side
+(residual 0.6 mV, wrong sign at tt). Auto-zero settled once the outputs carried 75 to 150 fF, and
+an equaliser that ties OUTP to OUTN from t1 to t2 brought the residual to 0.0065 mV (comparator
+bench, tt, Cc 150 fF).
+
+**9.9 A larger coupling capacitor alone did not shrink the switch charge.** After t1 the preamp
+gate floats, so the sample switch's charge divides over the gate node's own capacitance (about
+45 fF), not over Cc: the residual stayed at 0.25 and 0.60 mV under mismatch with Cc at 150 fF.
+75 fF from each gate to VSS with Cc at 296 fF brought it to 0.03 to 0.25 mV over the samples.
+With Cc at 600 fF the nominal residual rose to 0.117 mV, because IN is loaded differently at t1
+and at t2. The detector no longer loads OUT (it samples behind sbq_lagrep), which is what freed
+Cc from the 30 fF limit.
+
+**9.10 Open: the latch flips a settled decision when auto-zero closes.** Under mismatch the sign
+is wrong in four of eight finished samples whose residuals are only 0.03 to 0.25 mV: the latch
+decides right, then flips about 2.7 us later when rel rises, and the SR latch copies the flip.
+Resetting the latch at rel set the SR latch through its own glitch; gating the SR latch's inputs
+and closing auto-zero 0.4 us later passed at tt and in one sample but not in the next. The cause
+is not traced yet.
+
+**9.11 The comparator bench found no operating point at ss_cold.** The detector starts disabled,
+with switch-isolated nodes that only their junctions tie down; Newton, gmin and source stepping
+and the transient operating point all failed. 1e12 ohm from every node to ground (ngspice's
+rshunt, 0.6 pA at mid-supply) lets it converge.
