@@ -360,3 +360,16 @@ is not traced yet.
 with switch-isolated nodes that only their junctions tie down; Newton, gmin and source stepping
 and the transient operating point all failed. 1e12 ohm from every node to ground (ngspice's
 rshunt, 0.6 pA at mid-supply) lets it converge.
+
+**9.12 The benches' 100 nA reference.** A bare current source on IREF pulled the pin far below
+ground while the PMOS diode bank was still off, and the start-up deck stopped at ff_cold ("timestep
+too small" at iref). A plain 1:1 NMOS sink mirror ramped with the supply converged but drove 19 to
+36% too much current; a cascoded mirror holds 100.1 to 100.7 nA at every corner and is kept in the
+start-up bench. The ripple deck still has the bare source and finds no operating point at ff_cold
+in iBP and BR.
+
+**9.13 VCM ripple on the drawn conveyor.** With 120 pF the ripple read 0.105 to 0.116 mV at tt,
+ss_cold and ss_hot on the extracted conveyor, against 0.082 on its schematic: the wiring adds
+lag between the X currents and their Z copies. 20 kHz lies above the followers' 10 to 18 kHz
+unity-gain frequency, so more follower current helps little and the capacitance sets the
+impedance: 200 pF gives 34 to 41 kohm (vcm bench) and 0.078 mV in AP at ss_cold.
