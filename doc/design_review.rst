@@ -241,3 +241,71 @@ to R22.
        within 1 mV 300 us after a 300 mV step; the scaling, inversion level and areas settled
        first (design notes, section 8).
      - .ci/run; overload bench; design notes
+
+Review of the second cut's changes
+==================================
+
+The changes of the second cut (the lag replica ahead of the detector, CC3's currents, the
+conveyor's compensation, the OTA's sizes and the VCM followers) were reviewed against the
+specification by reading alone, with hand estimates. It found seven cases, C1 to C7. Where a
+case rests on an estimate that a run contradicts, the run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - C1
+     - With B2a = 1 and RX1 = RX2, Qp = sqrt(C1/C2) = 0.51 unless about 31 degrees of excess
+       phase lifts it.
+     - high
+     - None: the loop's excess phase is real and measured; C2/C1 was tuned on it (design notes,
+       section 8.8). The lag bench reads Qp 0.71 to 0.73 at tt and the cal bench 0.70 at tt
+       and 0.68 at ff_cold after calibration.
+     - rows qp_cal; lag bench
+   * - C2
+     - R_out returns signal current into VCM, whose impedance is 37 to 96 kohm.
+     - high
+     - None: the gated outputs' opposite copies (Z1C, Z2C) and CC3's Z2 return that current, so
+       only their lag mismatch reaches VCM. The leftover is about 2 nA and the ripple bench
+       measures it in every mode.
+     - ripple bench (row vcm_ripple)
+   * - C3
+     - The replica moves the loop's poles so that the low-pass -90 degree point lands at
+       20 kHz, not the pole itself.
+     - medium
+     - fp is defined as the second-order fit of the low-pass response (the measurement's
+       lowpass_pole, rows fp_cal and function_tt), which is what the replica centres; the
+       datasheet must state it.
+     - lag bench (row cal_zero); cal bench
+   * - C4
+     - The 5% budget is not closed once truncation, the replica's residual, the code's effect
+       on the mirror poles and the decision noise add.
+     - medium
+     - The search already holds half an LSB at the end (design review S4); the replica residual
+       is printed at every corner; the decision noise is open with the model.
+     - open: pending items decision_noise and fp_cal_mismatch
+   * - C5
+     - Node A's capacitor to Y1 cancels A's pole for Y1 only: for CC1's Y2 input (the low-pass
+       feedback) it lags about 6 degrees at 20 kHz.
+     - medium
+     - None beyond C2/C1: that lag is inside the loop and lifts Qp, which the capacitor ratio
+       absorbs (design notes, section 2.4).
+     - row qp_cal
+   * - C6
+     - At 1.08 V, slow and cold, the PMOS loads of CC3's OTA3 at the top code (408 nA of tail)
+       leave about 0 V of stack margin.
+     - medium
+     - Not yet: the ota bench tests a 220 nA line; a line at CC3's top-code tail must join it.
+     - open: pending item ota_top_code
+   * - C7
+     - With RX1 = R_out = 0.5 Mohm and sqrt(C1 C2) = 12.7 pF, fp at the nominal code would be
+       25 kHz.
+     - low
+     - None: RX1 reads 0.60 Mohm at 120 nA (conveyor bench) and fp 20.0 to 20.6 kHz at codes 19
+       to 23 at tt (lag and cal benches).
+     - rows function_tt, fp_cal
