@@ -49,46 +49,58 @@ four followers, the lag replica and the detector's preamp are all instances of i
 
 ## 2. Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads; nothing is drawn or extracted yet, and no model exists yet), made by `.ci/run` on a clean
-clone, whose `signoff run signoff/shelfbiquad.toml` ran every bench at every corner of the
-limits file and the mismatch runs at tt, on 2026-12-25. "All corners" are tt (1.2 V, 27 C),
-ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 70 C), ff_cold (1.32 V, 0 C) and ff_hot (1.32 V, 70 C).
-Rows marked open are in signoff/pending with their reasons.
+The figures below come from single-bench runs (`signoff sim signoff/shelfbiquad.toml BENCH
+--corner C`) of this cut on 2026-12-25. "Extracted" marks a run that simulates the three
+conveyors from the drawn conveyor's extraction; every other cell is its schematic, with junction
+areas and estimated wire loads. No model exists yet. "All corners" are tt (1.2 V, 27 C), ss_cold
+(1.08 V, 0 C), ss_hot (1.08 V, 70 C), ff_cold (1.32 V, 0 C) and ff_hot (1.32 V, 70 C). Rows
+marked open are in signoff/pending with their reasons.
 
 | figure | specification | value | run | state |
 | --- | --- | --- | --- | --- |
-| released LP fp after calibration, tt | 19 to 21 kHz | 19.96 kHz (code 23) | cal bench, schematic | met |
-| released LP fp after calibration | 19 to 21 kHz, all corners | 19.34 (ff_hot) to 20.08 kHz (ss_cold) | cal bench, schematic | met |
-| fp after calibration, mismatch | 19 to 21 kHz, 10 samples | 8.34 to 20.83 kHz in 9 samples (3 inside); 1 sample without a stable pole pair | cal bench, schematic | open |
-| Qp after calibration | 0.601 to 0.813 | 0.682 to 0.713 | cal bench, schematic | met |
-| mode shape error, worst mode | at most 1 dB | 1.33 to 2.09 dB (HP worst; LP at most 0.75 dB) | cal bench, schematic | open |
-| supply current, worst mode, other corners | (set at tt only) | 4.78 (ss_cold) to 6.11 uA (ff_hot) | cal bench, schematic | - |
-| supply current, worst mode, tt | at most 12 uA (stretch 6) | 5.07 uA | cal bench, schematic | met |
-| cycles from reset release to DONE | at most 32 | 21.7 at every corner | cal bench, schematic | met |
-| BR notch depth at the typical code | at least 20 dB | 35.8 to 38.6 dB at four corners; ss_cold: no value | br bench, schematic | open |
-| BR notch frequency | within 5% of fp | 3.1 to 4.5% at four corners; ss_cold: no value | br bench, schematic | open |
-| BR depth and notch, mismatch | 20 samples | 6 of 20 without a stable pole pair, 3 under 20 dB; notch -39% to +21% | br bench, schematic | open |
-| LP THD, 30 mVpp at 5 kHz, tt | at most 1% | 0.55% | thd bench, schematic | met |
-| LP output noise, 10 Hz to 200 kHz, tt | at most 200 uVrms | 502.8 (27 C), 435.5 (70 C) | noise bench (.noise), schematic | open |
-| OTA common-mode room | at least 50 mV | 219 mV (ss_cold) | ota bench, schematic | met |
-| conveyor X loop phase margin | at least 60 deg | 89.7 deg (ff_cold) | conveyor bench, schematic | met |
-| least margin of the other loops | at least 60 deg | 64.5 deg (ff_cold) | loops bench, schematic | met |
-| DAC range: code 0, code 63 over nominal | at most 0.6; at least 1.7 | 0.538 (ff_hot); 1.840 (ss_cold) | dac bench, schematic | met |
-| DAC least step | monotonic | 0.92 LSB (ff_hot) | dac bench, schematic | met |
-| detector residual offset; sign at +-0.5% of fp | at most 0.2 mV; right | 0.097 mV (ff_hot); right at all corners | comparator bench, schematic | met |
+| released LP fp after calibration, tt | 19 to 21 kHz | 20.61 kHz (code 20) | cal bench, extracted | met |
+| released LP fp after calibration | 19 to 21 kHz, all corners | 20.46 kHz at ff_cold (code 11); ss_hot held code 36, fp not run to its end | cal bench, extracted | met at tt and ff_cold |
+| fp after calibration, mismatch | 19 to 21 kHz, 10 samples | not run; the detector's sign is wrong in 4 of 8 comparator samples | comparator bench, schematic | open |
+| Qp after calibration | 0.601 to 0.813 | 0.70 (tt), 0.68 (ff_cold) | cal bench, extracted | met where run |
+| mode shape error, worst mode | at most 1 dB | 3.3 dB (iBP) at tt; LP 1.3, HP 2.5, BR 1.4, AP 1.5 | cal bench, extracted | open |
+| mode phase error, worst mode | at most 30 deg | 27.9 (tt), 26.2 (ff_cold), 30.4 (ss_hot) in LP at 4 fp | cal bench, extracted | open |
+| supply current, worst mode, tt | at most 12 uA (stretch 6) | 10.1 uA (AP), 9.5 uA in LP | cal bench, extracted | met |
+| cycles from reset release to DONE | at most 32 | 21.7 | cal bench, extracted | met |
+| BR notch depth at the typical code | at least 20 dB | 22.9 to 24.0 dB, all corners | br bench, extracted | met |
+| BR notch frequency | within 5% of fp | 11.8 to 13.4%, all corners | br bench, extracted | open |
+| LP THD, 30 mVpp at 5 kHz, tt | at most 1% | 0.35% | thd bench, schematic | met |
+| LP output noise, 10 Hz to 200 kHz, tt | at most 200 uVrms | 180.2 (27 C, code 20), 176.6 (70 C, code 28) | noise bench (.noise), schematic | met |
+| OTA common-mode room | at least 50 mV | 56 mV (ss_hot) | ota bench, schematic | met |
+| conveyor X loop phase margin | at least 60 deg | 85.7 deg (ff_cold) | conveyor bench, extracted | met |
+| least margin of the other loops | at least 60 deg | 61.6 deg (ff_hot, CC3's node B) | loops bench, extracted | met |
+| where the detector's zero falls against fp | within 2% | -0.74% at tt; -0.9 to +1.5% over the corners before node B's resistor | lag bench, schematic | met |
+| VCM DC resistance; loop margin | at most 125 kohm; at least 60 deg | 84 to 114 kohm; 89 deg | vcm bench, schematic | met |
+| VCM ripple in every mode | at most 0.1 mV | 0.078 mV at ss_cold with 200 pF; with 120 pF 0.098 to 0.116 | ripple bench, extracted | open |
+| start-up from supply ramps of 1 us and 1 ms | at most 500 us | 172 to 195 us (VCM, 1 us ramp) | startup bench, extracted | met |
+| overload recovery, 300 mV step, LP, code 63 | within 1 mV at 300 us | at most 0.004 mV, all corners | overload bench, extracted | met |
+| DAC range: code 0, code 63 over nominal | at most 0.6; at least 1.7 | 0.513; 1.854 (tt) | dac bench, schematic | met |
+| detector residual offset; sign at +-0.5% of fp | at most 0.2 mV; right | 0.017 to 0.045 mV, right at tt, ss_hot, ff_cold, ff_hot; 0.58 mV and wrong at ss_cold | comparator bench, schematic | open at ss_cold |
+| detector under mismatch | 10 samples | residual 0.03 to 0.25 mV, sign wrong in 4 of 8, 2 samples stop | comparator bench, schematic | open |
+| drawn conveyor: DRC, LVS, X loop | zero errors, match, 60 deg | 0 errors, 165 devices match, 85.7 to 87.0 deg | `signoff run signoff/sbq_conveyor.toml`, extracted | SIGNOFF PASS |
 | logic bench; reset test | 0 failed checks; 0 unknown outputs | 0; 0 | logic bench, Icarus | met |
 | model fp against transistors | within 3% | not built | - | open |
 | logic through the OpenROAD flow | routed, no negative slack | not built | - | open |
 
+The drawn conveyor is 778 x 61 um (47,628 um2) with 1.62 pF of extracted wiring; doc/sbq_conveyor_layout.png
+shows it. Its input pairs and 1:1 mirrors are common-centroid with dummies, and OTAs 4, 5 and 6
+stand in the order 5, 4, 6 so that a gradient moves Ba and Bb equally and oppositely.
+
 ![sbq_top calibrating at tt, then the five released modes](doc/cal_tt.png)
 
-The plot is from the cal bench at tt on the schematic (`make demo`, which runs `signoff sim` of
-that bench alone): OUT and the code during the search, then the AC response of each mode at the
-held code 23.
+The plot is from the first cut's cal bench at tt on the schematic (`make demo`, which runs
+`signoff sim` of that bench alone): OUT and the code during the search, then the AC response of
+each mode at the held code 23. It has not been redrawn for this cut.
 
-CI time: 1510 s (25 minutes) for the whole of `.ci/run` on a clean clone, on 8 cores; the
-sign-off run is nearly all of it. A run on two cores has not been timed.
+CI time: the first cut's `.ci/run` took 1510 s (25 minutes) on a clean clone on 8 cores. This
+cut's `.ci/run` was started on a clean clone on 8 cores on 2026-12-25 at 08:46 UTC; the drawn
+conveyor's sign-off ended SIGNOFF PASS after about 5 minutes, and the whole IP's sign-off, whose
+calibration bench runs a transient and five released responses at five corners and ten samples,
+had not ended after 20 minutes when this table was written. A run on two cores has not been timed.
 
 ## 3. Pins
 
