@@ -58,12 +58,12 @@ marked open are in signoff/pending with their reasons.
 
 | figure | specification | value | run | state |
 | --- | --- | --- | --- | --- |
-| released LP fp after calibration, tt | 19 to 21 kHz | 20.61 kHz (code 20) | cal bench, extracted | met |
-| released LP fp after calibration | 19 to 21 kHz, all corners | 20.46 kHz at ff_cold (code 11); ss_hot held code 36, fp not run to its end | cal bench, extracted | met at tt and ff_cold |
-| fp after calibration, mismatch | 19 to 21 kHz, 10 samples | not run; the detector's sign is wrong in 4 of 8 comparator samples | comparator bench, schematic | open |
-| Qp after calibration | 0.601 to 0.813 | 0.70 (tt), 0.68 (ff_cold) | cal bench, extracted | met where run |
+| released LP fp after calibration, tt | 19 to 21 kHz | 20.63 kHz (code 20) | cal bench, extracted, in `.ci/run` | met |
+| released LP fp after calibration | 19 to 21 kHz, all corners | 20.54 (ss_cold, code 19), 20.99 (ss_hot, code 36), 20.46 (ff_cold, code 11), 20.57 kHz (ff_hot, code 21) | cal bench, extracted (ff_cold from a single-bench run) | met |
+| fp after calibration, mismatch | 19 to 21 kHz, 10 samples | 20.74 and 20.76 kHz in the first samples read | cal bench, extracted, in `.ci/run` | see signoff/pending |
+| Qp after calibration | 0.601 to 0.813 | 0.68 (ff_cold) to 0.73 (ss_hot) | cal bench, extracted | met |
 | mode shape error, worst mode | at most 1 dB | 3.3 dB (iBP) at tt; LP 1.3, HP 2.5, BR 1.4, AP 1.5 | cal bench, extracted | open |
-| mode phase error, worst mode | at most 30 deg | 27.9 (tt), 26.2 (ff_cold), 30.4 (ss_hot) in LP at 4 fp | cal bench, extracted | open |
+| mode phase error, worst mode | at most 30 deg | 27.9 (tt), 26.2 (ff_cold), 28.6 (ff_hot), 30.4 (ss_hot) in LP at 4 fp | cal bench, extracted | open |
 | supply current, worst mode, tt | at most 12 uA (stretch 6) | 10.1 uA (AP), 9.5 uA in LP | cal bench, extracted | met |
 | cycles from reset release to DONE | at most 32 | 21.7 | cal bench, extracted | met |
 | BR notch depth at the typical code | at least 20 dB | 22.9 to 24.0 dB, all corners | br bench, extracted | met |
