@@ -7,7 +7,8 @@ shelfbiquad open-loop lag and the calibration's zero
 * phase outside the filter loop that is fp itself. Lag in the open-loop
 * paths (V1 to OUT through CC2 in iBP, V2 to OUT through CC3 in LP) moves
 * that zero away from fp by about phi/(2 Qp). The deck writes iBP and LP at
-* the typical code; sbq.lag fits fp and Qp from LP and finds the zero.
+* the typical code; sbq.post lag (sbq.lag) fits fp and Qp from LP and finds
+* the zero.
 .include cells/sbq_conveyor.spice
 .include cells/sbq_biquad.spice
 .include cells/sbq_comparator.spice

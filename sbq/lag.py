@@ -1,15 +1,13 @@
 # ============================================================================
 # sbq/lag.py                       post-processing of the lag bench
 # ============================================================================
-"""Where the calibration's zero falls against fp, and the open-loop lag at fp.
+"""Where the calibration's zero falls against fp, and the open-loop lag at fp (python3 -m sbq.post lag).
 
 The detector settles where the iBP response is real (OUT sampled at IN's zero
 crossings is equal at both edges). Its offset from the low-pass pole fp is the
 calibration's systematic error from lag outside the filter loop.
 """
 import math
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -63,18 +61,3 @@ def figures(folder):
         "lag_lp_deg": -excess_phase_deg("lp", f_lp, h_lp, fp, q, fp),
     }
 
-
-def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", argv[1] if len(argv) > 1 else ".")
-    try:
-        values = figures(folder)
-    except (measure.MeasureError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.5g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -1,5 +1,5 @@
 # ============================================================================
-# sbq/post.py                      figures of the br and thd benches
+# sbq/post.py                      figures of the br, thd, noise and lag benches
 # ============================================================================
 """python3 -m sbq.post BENCH: reads what the deck wrote in $SIGNOFF_DIR, prints figures."""
 
@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from sbq import measure
+from sbq import lag, measure
 
 THD_FREQUENCY = 5e3
 THD_PERIODS = 8
@@ -83,7 +83,7 @@ def noise(folder):
     return noise_shares(summary.read_text())
 
 
-BENCHES = {"br": br, "thd": thd, "noise": noise}
+BENCHES = {"br": br, "thd": thd, "noise": noise, "lag": lag.figures}
 
 
 def main(argv):
