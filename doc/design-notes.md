@@ -373,3 +373,11 @@ ss_cold and ss_hot on the extracted conveyor, against 0.082 on its schematic: th
 lag between the X currents and their Z copies. 20 kHz lies above the followers' 10 to 18 kHz
 unity-gain frequency, so more follower current helps little and the capacitance sets the
 impedance: 200 pF gives 34 to 41 kohm (vcm bench) and 0.078 mV in AP at ss_cold.
+
+**9.14 Node B's resistor in the drawn conveyor.** Magic's folded rhigh (a snake of four
+segments) extracted as one device with both terminals on the same net and w = 8.8 um; four
+straight segments from the same generator, joined in series on Metal1, extract as the
+schematic's 0.5 um x 153 um. The generator's own pad vias overlapped the via placed for bz (seven
+Metal2 minimum-area errors and a via spacing error), so it is called with its vias off. Magic
+writes rhigh without nSD and EXTBlock; layout/rhigh_layers.py adds both over each resistor
+after the GDS is written, and the deck's DRC then passes.
