@@ -66,6 +66,8 @@ marked open are in signoff/pending with their reasons.
 | mode phase error, worst mode | at most 30 deg | 27.9 (tt), 26.2 (ff_cold), 28.6 (ff_hot), 30.4 (ss_hot) in LP at 4 fp | cal bench, extracted | open |
 | supply current, worst mode, tt | at most 12 uA (stretch 6) | 10.1 uA (AP), 9.5 uA in LP | cal bench, extracted | met |
 | cycles from reset release to DONE | at most 32 | 21.7 | cal bench, extracted | met |
+| calibration with EN raised after the supply settled | same code within 1, at most 32 cycles (ss_hot, ff_cold) | difference 0, 19.5 cycles at both (cal_late bench, schematic conveyor, before node B's resistor and the detector's last change) | cal_late bench, schematic | met then; not rerun on this revision |
+| strobe margin before DEC is read | at least 3 us | 7.4 us (ss_cold) to 11.3 us (tt) | comparator bench, schematic | met |
 | BR notch depth at the typical code | at least 20 dB | 22.9 to 24.0 dB, all corners | br bench, extracted | met |
 | BR notch frequency | within 5% of fp | 11.8 to 13.4%, all corners | br bench, extracted | open |
 | LP THD, 30 mVpp at 5 kHz, tt | at most 1% | 0.35% | thd bench, schematic | met |
