@@ -300,8 +300,11 @@ case rests on an estimate that a run contradicts, the run is named.
      - At 1.08 V, slow and cold, the PMOS loads of CC3's OTA3 at the top code (408 nA of tail)
        leave about 0 V of stack margin.
      - medium
-     - Not yet: the ota bench tests a 220 nA line; a line at CC3's top-code tail must join it.
-     - open: pending item ota_top_code
+     - The ota bench now biases a third sbq_ota from a 408 nA line (OTA3's tail at code 63) and
+       judges its common-mode room with the others: 170 mV at ss_cold and 87 mV at ss_hot, 185 mV
+       or more at tt, ff_cold and ff_hot (ota bench, schematic, 2026-12-25); the least room of
+       every line stays 56 mV, on the 120 nA line at ss_hot.
+     - row ota_headroom
    * - C7
      - With RX1 = R_out = 0.5 Mohm and sqrt(C1 C2) = 12.7 pF, fp at the nominal code would be
        25 kHz.
