@@ -5,9 +5,12 @@
 """Calibrates sbq_top from a supply ramp, then measures the released filter at the held code.
 
 Run by signoff as a command bench: the models and leaf cells come from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, the work is done in $SIGNOFF_DIR. The second deck instantiates sbq_analog,
-the first instance of sbq_top, ahead of everything else, so both decks draw the same mismatch
-for the analog devices; each prints one device's threshold to show it.
+$SIGNOFF_NETLIST, the work is done in $SIGNOFF_DIR. The released-filter decks instantiate
+sbq_analog, the first instance of sbq_top, ahead of everything else, so every deck draws the
+same mismatch for the analog devices; each prints one device's threshold to show it. The first
+of them finds each mode's operating point and writes its node voltages; each mode's AC deck
+starts Newton from them (a transient operating point costs about a minute here, and ngspice
+finds every analysis's operating point afresh).
 """
 
 import argparse
@@ -34,8 +37,6 @@ RAMP = 20e-6
 RESET_RELEASE = 40e-6
 FIRST_RISE = 3 * PERIOD
 CYCLES_SIMULATED = 36
-IDD_SETTLE = 250e-6
-IDD_WINDOW = 100e-6
 # EN raised late: 480 us after the supply has settled and 460 us after reset is released,
 # so the filter has sat in LP at the nominal code for nine reference periods
 EN_LATE = 500e-6
@@ -62,7 +63,10 @@ def typical_code(name="typical_code"):
 
 def spiceinit(folder):
     kit = KIT / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    # XSPICE lowers trtol to 1 in a deck with 'A' devices (the logic's d_cosim) unless xtrtol is
+    # set; 7 is ngspice's own default. At tt it held the same code with DONE at the same instant
+    # as trtol 1, with 28,000 time points in place of 35,000.
+    lines = ["set num_threads=1", "set xtrtol=7", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi '{kit / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
@@ -152,26 +156,10 @@ print @n.xdut.xana.{PROBE}[delvto]
 """
 
 
-def analog_deck(vdd, code):
-    runs = []
-    for mode, (b1a, b2b, b3a) in measure.MODES.items():
-        runs.append(f"""
-* mode {mode}
-alterparam b1a = {b1a}
-alterparam b2b = {b2b}
-alterparam b3a = {b3a}
-reset
-* Newton first; where it fails, the end of a 400 us transient from zero with
-* the sources on (ngspice's optran), issued again after each reset
-optran 1 1 1 0.1u 400u 0
-op
-alter @vin[acmag] = 0
-tran 0.5u {IDD_SETTLE + IDD_WINDOW}
-meas tran idd avg i(vdd) from={IDD_SETTLE} to={IDD_SETTLE + IDD_WINDOW}
-echo "idd_{mode}_a = $&idd"
-alter @vin[acmag] = 1
-ac dec 100 100 1meg
-wrdata ac_{mode}.dat re(v(out)) im(v(out))""")
+def analog_head(vdd, code, nodeset=None):
+    """The released filter at the held code: sbq_analog ahead of everything else, so that it
+    draws the same mismatch as in the calibration transient."""
+    start = nodeset if nodeset is not None else ROOT / "benches" / "operating_point.inc"
     return head("shelfbiquad released filter at the held code") + supplies(vdd, ramp=False) + clock_and_input(vdd) + f"""
 * held code with its half LSB, comparator off, mode set by alterparam
 .include {ROOT / 'benches' / 'static_pins.inc'}
@@ -185,15 +173,109 @@ wrdata ac_{mode}.dat re(v(out)) im(v(out))""")
 xdut   in out iref clk code0 code1 code2 code3 code4 code5 half en_b1a en_b2b en_b3a cmp_en dec vdd vss sbq_analog
 xpins  code0 code1 code2 code3 code4 code5 half en_b1a en_b2b en_b3a cmp_en vdd vss bench_static_pins
 
-.include {ROOT / 'benches' / 'operating_point.inc'}
+.include {start}
+"""
 
+
+# Operating point of the released filter. ngspice finds each analysis's operating point afresh,
+# and on this circuit Newton from the mid-supply nodeset fails (the comparator and the lag
+# replica are off in every released mode, and some of their nodes are held only by leakage),
+# gmin and source stepping fail after about 40 s, and the end of a 400 us transient from zero
+# with the sources on (ngspice's optran) takes about a minute. So each mode's operating point is
+# found once, by that transient, and its node voltages are written (wrnodev); the mode's AC deck
+# starts Newton from them (.nodeset) and converges in under a second. The first attempt is the
+# transient alone; where it stops (at ff_cold it once stopped with "timestep too small" in LP),
+# Newton, gmin and source stepping come first.
+OP_ATTEMPTS = ("optran 0 0 0 0.1u 400u 0", "optran 1 1 1 0.1u 400u 0")
+
+
+def mode_head(vdd, code, mode, start=None):
+    b1a, b2b, b3a = measure.MODES[mode]
+    return analog_head(vdd, code, start).replace(
+        ".param b1a  = 0\n.param b2b  = 0\n.param b3a  = 1\n",
+        f".param b1a  = {b1a}\n.param b2b  = {b2b}\n.param b3a  = {b3a}\n")
+
+
+def op_deck(vdd, code, mode, attempt):
+    """MODE's operating point; every node voltage to op_MODE.ic."""
+    return mode_head(vdd, code, mode) + f"""
 .control
 save v(out) i(vdd)
 print @n.xdut.{PROBE}[delvto]
-{"".join(runs)}
+{attempt}
+op
+wrnodev op_{mode}.ic
 .endc
 .end
 """
+
+
+def ac_deck(vdd, code, mode, start):
+    """MODE's supply current and AC response, Newton from START's nodeset."""
+    return mode_head(vdd, code, mode, start) + f"""
+.control
+save v(out) i(vdd)
+print @n.xdut.{PROBE}[delvto]
+{OP_ATTEMPTS[1]}
+op
+let idd = i(vdd)
+echo "idd_{mode}_a = $&idd"
+alter @vin[acmag] = 1
+ac dec 100 100 1meg
+wrdata ac_{mode}.dat re(v(out)) im(v(out))
+.endc
+.end
+"""
+
+
+def node_voltages(path):
+    """wrnodev's .ic lines as {node: volts}; a missing file, an unread line or a non-finite value fails."""
+    if not path.is_file():
+        raise RuntimeError(f"no {path.name} was written")
+    voltages = {}
+    for line in path.read_text().splitlines():
+        if not line.startswith(".ic "):
+            continue
+        match = re.match(r"\.ic (v\([^)]+\)) = (\S+)$", line)
+        if not match:
+            raise RuntimeError(f"{path.name}: unread line {line!r}")
+        number = float(match.group(2))
+        if not math.isfinite(number):
+            raise RuntimeError(f"{path.name}: {line}")
+        voltages[match.group(1)] = number
+    if not voltages:
+        raise RuntimeError(f"{path.name} holds no node voltage")
+    return voltages
+
+
+def operating_point(folder, vdd, code, mode):
+    """(log, node voltages) of MODE's operating point, by the first attempt that gives one."""
+    for number, attempt in enumerate(OP_ATTEMPTS, 1):
+        (folder / f"op_{mode}.ic").unlink(missing_ok=True)
+        try:
+            log = ngspice(folder, f"cal_op_{mode}_{number}.sp", op_deck(vdd, code, mode, attempt))
+            return log, node_voltages(folder / f"op_{mode}.ic")
+        except RuntimeError as failure:
+            if number == len(OP_ATTEMPTS):
+                raise RuntimeError(f"no operating point in {mode}: {failure}") from None
+    raise AssertionError("unreachable")
+
+
+def released(folder, vdd, code):
+    """Supply current and AC response of each mode at the held code: (idd in A, responses, threshold)."""
+    thresholds, idd, responses = [], {}, {}
+    for mode in measure.MODES:
+        log, nodes = operating_point(folder, vdd, code, mode)
+        thresholds.append(threshold(log))
+        nodeset = folder / f"op_{mode}.nodeset"
+        nodeset.write_text("".join(f".nodeset {node} = {volts:.10g}\n" for node, volts in nodes.items()))
+        log = ngspice(folder, f"cal_ac_{mode}.sp", ac_deck(vdd, code, mode, nodeset))
+        thresholds.append(threshold(log))
+        idd[mode] = value(log, f"idd_{mode}_a")
+        responses[mode] = measure.read_ac(folder / f"ac_{mode}.dat")
+    if len(set(thresholds)) != 1:
+        raise RuntimeError(f"the released-filter decks drew different mismatch: {thresholds}")
+    return idd, responses, thresholds[0]
 
 
 def ngspice(folder, name, text):
@@ -288,10 +370,8 @@ def main(argv):
 
     code, cycles, vth_tran, cosim_reversals = calibrate(folder, vdd, "cal_tran.sp", options.reltol)
 
-    log = ngspice(folder, "cal_ac.sp", analog_deck(vdd, code))
-    vth_ac = threshold(log)
-    idd = {mode: -1e6 * value(log, f"idd_{mode}_a") for mode in measure.MODES}
-    responses = {mode: measure.read_ac(folder / f"ac_{mode}.dat") for mode in measure.MODES}
+    idd_a, responses, vth_ac = released(folder, vdd, code)
+    idd = {mode: -1e6 * current for mode, current in idd_a.items()}
 
     fp, qp = measure.lowpass_pole(*responses["lp"])
     errors = measure.mode_errors(responses, fp, qp)
