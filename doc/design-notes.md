@@ -381,3 +381,32 @@ schematic's 0.5 um x 153 um. The generator's own pad vias overlapped the via pla
 Metal2 minimum-area errors and a via spacing error), so it is called with its vias off. Magic
 writes rhigh without nSD and EXTBlock; layout/rhigh_layers.py adds both over each resistor
 after the GDS is written, and the deck's DRC then passes.
+
+## 10. Third cut: sign-off time
+
+**10.1 The released filter's operating points.** The last CI run stopped at its 7,200 s limit,
+with the cal bench at tt killed at its own 30 minutes. In the released-filter deck each mode took
+three operating points (its op, the supply-current transient's and the AC sweep's), because
+ngspice finds every analysis's operating point afresh; each was a failed Newton, gmin and source
+stepping (about 40 s) and then the 400 us transient (about a minute). Newton fails from the
+mid-supply nodeset because the comparator and the lag replica, off in every released mode, have
+nodes held only by leakage: a 40 us transient from LP's operating point moved them by up to
+0.87 V. With every node voltage of the mode's own operating point as .nodeset (wrnodev), Newton
+converges in 0.5 s and the AC sweep takes 0.9 s. The bench now finds each mode's operating point
+once, by the transient alone, and starts that mode's AC deck from it; the supply current is read
+at the AC deck's operating point. LP's nodeset alone did not serve the other modes (Newton
+failed in HP), nor did a 40 us transient from LP into each mode with the comparator's nodes kept
+(Newton failed in BR and AP), nor a 200 us transient operating point in place of 400 us (Newton
+failed in LP). At tt the released part now takes about 6 minutes in place of 20 (cal bench,
+extracted conveyor, 2026-12-25): fp 20.614 kHz against 20.632 kHz by the old decks at the same
+code, the responses within 0.3% up to 100 kHz, the supply current of LP 9.841 uA against
+9.842 uA averaged over the old transient.
+
+**10.2 The calibration transient.** It runs 35,000 time points at tt, 69% of them in bursts at
+the clock edges and the detector's strobes (steps of 40 to 200 ps), and 63% of its time goes to
+the PSP model's evaluation. XSPICE lowers trtol to 1 in any deck with an 'A' device (the logic's
+d_cosim) unless xtrtol is set; with xtrtol = 7 (ngspice's own trtol) the run held code 20 with
+DONE at 1.125 ms as before, in 28,000 points and 1.5 to 1.6 times less time (cal bench, tt,
+2026-12-25). A 1 us maximum step stopped the transient at 249 us, and minbreak changed nothing;
+both were left. The whole cal bench at tt takes 17 minutes on a machine running seven other
+simulations (was over 30), and its limit is now 45 minutes.
