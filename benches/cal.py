@@ -261,10 +261,10 @@ def operating_point(folder, vdd, code, mode):
     raise AssertionError("unreachable")
 
 
-def released(folder, vdd, code):
-    """Supply current and AC response of each mode at the held code: (idd in A, responses, threshold)."""
+def released(folder, vdd, code, modes=tuple(measure.MODES)):
+    """Supply current and AC response of MODES at the held code: (idd in A, responses, threshold)."""
     thresholds, idd, responses = [], {}, {}
-    for mode in measure.MODES:
+    for mode in modes:
         log, nodes = operating_point(folder, vdd, code, mode)
         thresholds.append(threshold(log))
         nodeset = folder / f"op_{mode}.nodeset"
@@ -336,6 +336,12 @@ def calibrate(folder, vdd, name, reltol=RELTOL, en_at=None):
     return code, (done_at - enabled_at) / PERIOD, threshold(log), reversals(log)
 
 
+def mismatch_sample():
+    """True in a mismatch sample: the sign-off header then loads the kit's *_mismatch libraries."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    return re.search(r"^\.lib\s+\S+\s+\S+_mismatch\s*$", header, re.M) is not None
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--reltol", type=float, default=RELTOL,
@@ -370,26 +376,31 @@ def main(argv):
 
     code, cycles, vth_tran, cosim_reversals = calibrate(folder, vdd, "cal_tran.sp", options.reltol)
 
-    idd_a, responses, vth_ac = released(folder, vdd, code)
+    # The rows judged on mismatch samples read fp alone (fp_cal_mismatch), so a sample measures
+    # the released filter in LP only; each corner measures all five modes.
+    sample = mismatch_sample()
+    idd_a, responses, vth_ac = released(folder, vdd, code, ("lp",) if sample else tuple(measure.MODES))
     idd = {mode: -1e6 * current for mode, current in idd_a.items()}
-
     fp, qp = measure.lowpass_pole(*responses["lp"])
-    errors = measure.mode_errors(responses, fp, qp)
-    _, worst_gain = measure.worst({mode: gain for mode, (gain, _) in errors.items()})
-    _, worst_phase = measure.worst({mode: phase for mode, (_, phase) in errors.items()})
-    _, idd_worst = measure.worst(idd)
 
     print(f"code = {code}")
     print(f"cycles = {cycles:.3f}")
     print(f"fp_khz = {fp / 1e3:.5g}")
     print(f"qp = {qp:.4g}")
-    print(f"mode_err_db = {worst_gain:.4g}")
-    print(f"mode_phase_err_deg = {worst_phase:.4g}")
-    for mode in measure.MODES:
-        print(f"mode_err_{mode}_db = {errors[mode][0]:.4g}")
-        print(f"mode_phase_err_{mode}_deg = {errors[mode][1]:.4g}")
-        print(f"idd_{mode}_ua = {idd[mode]:.4g}")
-    print(f"idd_ua = {idd_worst:.4g}")
+    if sample:
+        print(f"idd_lp_ua = {idd['lp']:.4g}")
+    else:
+        errors = measure.mode_errors(responses, fp, qp)
+        _, worst_gain = measure.worst({mode: gain for mode, (gain, _) in errors.items()})
+        _, worst_phase = measure.worst({mode: phase for mode, (_, phase) in errors.items()})
+        _, idd_worst = measure.worst(idd)
+        print(f"mode_err_db = {worst_gain:.4g}")
+        print(f"mode_phase_err_deg = {worst_phase:.4g}")
+        for mode in measure.MODES:
+            print(f"mode_err_{mode}_db = {errors[mode][0]:.4g}")
+            print(f"mode_phase_err_{mode}_deg = {errors[mode][1]:.4g}")
+            print(f"idd_{mode}_ua = {idd[mode]:.4g}")
+        print(f"idd_ua = {idd_worst:.4g}")
     print(f"dvth_tran_mv = {vth_tran * 1e3:.6g}")
     print(f"dvth_ac_mv = {vth_ac * 1e3:.6g}")
     print(f"cosim_reversals = {cosim_reversals}")
