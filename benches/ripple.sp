@@ -18,7 +18,7 @@ shelfbiquad VCM ripple at 20 kHz in every mode
 * periods starting 400 us after the ramp is within 0.3% of the one read at
 * 600 us (tt). Each later mode is measured from 125 us after its pins step: at
 * tt the figure read from 100 us on is within 0.3% of the one read from
-* 200 us on, and the leftover decays by e every 20 us. Each window is also
+* 200 us on, and the leftover decays by e every 14 to 18 us. Each window is also
 * read as two halves of 2 periods; halves that differ by more than
 * 0.005 mV (5% of the row) mean VCM was still settling, and the run is an
 * error, not a figure.
