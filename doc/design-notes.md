@@ -365,8 +365,8 @@ rshunt, 0.6 pA at mid-supply) lets it converge.
 ground while the PMOS diode bank was still off, and the start-up deck stopped at ff_cold ("timestep
 too small" at iref). A plain 1:1 NMOS sink mirror ramped with the supply converged but drove 19 to
 36% too much current; a cascoded mirror holds 100.1 to 100.7 nA at every corner and is kept in the
-start-up bench. The ripple deck still has the bare source and finds no operating point at ff_cold
-in iBP and BR.
+start-up bench. The ripple deck then still had the bare source and found no operating point at
+ff_cold in iBP and BR (10.3).
 
 **9.13 VCM ripple on the drawn conveyor.** With 120 pF the ripple read 0.105 to 0.116 mV at tt,
 ss_cold and ss_hot on the extracted conveyor, against 0.082 on its schematic: the wiring adds
@@ -410,3 +410,29 @@ DONE at 1.125 ms as before, in 28,000 points and 1.5 to 1.6 times less time (cal
 2026-12-25). A 1 us maximum step stopped the transient at 249 us, and minbreak changed nothing;
 both were left. The whole cal bench at tt takes 17 minutes on a machine running seven other
 simulations (was over 30), and its limit is now 45 minutes.
+
+**10.3 The ripple bench without an operating point.** The ripple deck took each mode's operating
+point by a failing Newton, gmin and source stepping (about 40 s each at tt) and a 400 us
+transient, then ran 900 us: 11 min 42 s at tt on the shared machine, and at ff_cold it stopped at
+node iref in iBP and BR, where the bench's bare 100 nA source pulls IREF below ground while the
+PMOS diode bank is off. It now runs one transient from a 1 us supply ramp (uic), with IREF from
+the start-up bench's cascoded sink mirror (benches/iref_sink.inc) and the mode pins stepping
+LP, HP, iBP, BR, AP through sg13g2_buf_1 cells (benches/mode_steps.inc). Windows were read from
+an exploratory run at tt with 4-period windows sliding by 25 us: after a mode step the figure
+is within 0.3% of its final value from 100 us on, and LP from power-up from 400 us on. LP is
+measured over 400 to 600 us and each later mode over 125 to 325 us after its step; a window
+whose two 2-period halves differ by more than 0.005 mV fails the run as unsettled. At tt the
+figures equal the old deck's (LP 0.0538 against 0.0539 mV, HP 0.0604, iBP 0.0689, BR 0.0569,
+AP 0.0702 in both). Every corner now gives its figure, worst 0.0778 mV in AP at ss_cold and
+0.0647 mV at ff_cold, in 1.5 to 1.7 minutes a corner (ripple bench, extracted conveyor,
+2026-12-25).
+
+**10.4 The overload bench from power-up.** The overload deck took the same failing operating
+point and held each input level 1 ms: 3.6 minutes at tt. It now runs from a 1 us supply ramp
+with the same reference sink, input edges at 500 and 1100 us and the end at 1700 us; the 100 us
+before the second edge and before the end must move by at most 0.01 mV (OUT and VCM), the
+values that the recovery figures are read against. A first version held the 100 us before the
+first edge to 0.01 mV too, and ss_cold moved 0.028 mV there and stopped; that value serves
+only the 1 mV return check, so it is held to 0.1 mV. At tt the figures match the old deck's
+(recover_out 0.0011 against 0.0013 mV, recover_vcm 0.0006 in both); worst recover_vcm 0.0045 mV
+at ss_cold, 1.2 to 1.7 minutes a corner (overload bench, extracted conveyor, 2026-12-25).
