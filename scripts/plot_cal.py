@@ -40,7 +40,7 @@ def main(run_folder, target):
     bottom.legend(fontsize=7, ncol=5)
     for axis in (top, middle, bottom):
         axis.grid(alpha=0.3)
-    figure.suptitle("sbq_top at tt: calibration and released modes (schematic)", fontsize=10)
+    figure.suptitle("sbq_top at tt: calibration and released modes (conveyors extracted, other cells schematic)", fontsize=10)
     figure.tight_layout()
     figure.savefig(target)
     print(f"wrote {target}")

@@ -94,9 +94,10 @@ stand in the order 5, 4, 6 so that a gradient moves Ba and Bb equally and opposi
 
 ![sbq_top calibrating at tt, then the five released modes](doc/cal_tt.png)
 
-The plot is from the first cut's cal bench at tt on the schematic (`make demo`, which runs
-`signoff sim` of that bench alone): OUT and the code during the search, then the AC response of
-each mode at the held code 23. It has not been redrawn for this cut.
+The plot is from this cut's cal bench at tt (`make demo`, which runs `signoff sim` of that bench
+alone, on 2026-12-25), with the three conveyors from the drawn conveyor's extraction and every
+other cell from its schematic: OUT and the code during the search, then the AC response of each
+mode at the held code 20.
 
 CI time: the first cut's `.ci/run` took 1510 s (25 minutes) on a clean clone on 8 cores. This
 cut's `.ci/run` was started on a clean clone on 8 cores on 2026-12-25 at 08:46 UTC; the drawn
