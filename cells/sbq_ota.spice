@@ -8,8 +8,8 @@
 
 * input pair, W/L = 4, 16 um2: weak inversion up to 120 nA a side, flicker
 * of the pair under a tenth of the output noise
-xm1   d1   INP  tail VSS sg13_lv_nmos w=8u   l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm2   d2   INN  tail VSS sg13_lv_nmos w=8u   l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm1   d1   INP  tail VSS sg13_lv_nmos w=8u   l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm2   d2   INN  tail VSS sg13_lv_nmos w=8u   l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * tail and enable switch. The tail is a stack of two w=2u l=8u (16 um of
 * length, beyond one device's model range): 32 um2 keeps the ratio of two
@@ -26,14 +26,14 @@ xms   ts   EN   VSS  VSS sg13_lv_nmos w=1u   l=1u ng=1 as=0.34p ad=0.34p ps=2.68
 * loops stable with them.
 
 * PMOS diode loads, W/L = 0.06
-xpd1  d1   d1   VDD  VDD sg13_lv_pmos w=0.6u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpd2  d2   d2   VDD  VDD sg13_lv_pmos w=0.6u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpd1  d1   d1   VDD  VDD sg13_lv_pmos w=0.6u l=10u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xpd2  d2   d2   VDD  VDD sg13_lv_pmos w=0.6u l=10u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 
 * PMOS mirrors 1:1
-xp1a  OUTP d1   VDD  VDD sg13_lv_pmos w=0.6u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp1b  n1c  d1   VDD  VDD sg13_lv_pmos w=0.6u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp2a  OUTN d2   VDD  VDD sg13_lv_pmos w=0.6u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp2b  n2c  d2   VDD  VDD sg13_lv_pmos w=0.6u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp1a  OUTP d1   VDD  VDD sg13_lv_pmos w=0.6u l=10u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xp1b  n1c  d1   VDD  VDD sg13_lv_pmos w=0.6u l=10u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xp2a  OUTN d2   VDD  VDD sg13_lv_pmos w=0.6u l=10u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+xp2b  n2c  d2   VDD  VDD sg13_lv_pmos w=0.6u l=10u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 
 * NMOS cascode mirrors 1:1, W/L = 0.06 for the mirror devices. The stacked
 * diodes put n1c and n2c near VCM, so the PMOS feeding them sees the drain voltage of the output mirror; a plain

@@ -436,3 +436,11 @@ first edge to 0.01 mV too, and ss_cold moved 0.028 mV there and stopped; that va
 only the 1 mV return check, so it is held to 0.1 mV. At tt the figures match the old deck's
 (recover_out 0.0011 against 0.0013 mV, recover_vcm 0.0006 in both); worst recover_vcm 0.0045 mV
 at ss_cold, 1.2 to 1.7 minutes a corner (overload bench, extracted conveyor, 2026-12-25).
+
+**10.5 sbq_ota's junction areas.** The 8 um input pair still carried the 4 um pair's junction
+areas (1.36 um2) and the 0.6 um PMOS those of 0.5 um. They are now 2.72 um2 and 0.20 um2 (0.34 um
+of diffusion beyond the gate, as every other device here). Only the schematic instances change
+(VCM's followers, the lag replica, the detector's preamp; the drawn conveyor's extraction has its
+own): the detector's off current reads 8.59 nA at ff_hot as before (limit 10), the OTA's
+common-mode room 56 mV at ss_hot and VCM's DC resistance 95.9 kohm at tt (comparator, ota and vcm
+benches, 2026-12-25).
