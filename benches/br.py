@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+# ============================================================================
+# benches/br.py                    band-reject notch at the typical code
+# ============================================================================
+"""Notch depth and place of the band-reject mode at the typical calibrated code, and VCM's error.
+
+Run by signoff as a command bench: the models and leaf cells (the drawn conveyor among them)
+come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, the work is done in $SIGNOFF_DIR. The filter is
+sbq_analog at typical_code with its half LSB, the comparator off, fed through the source's
+10 kohm with OUT on its 50 fF load. Four decks of one netlist, so one mismatch draw (each prints
+one device's threshold to show it), two for each mode:
+
+  br_op_MODE_N.sp  the operating point of BR (B1a = B3a = 1) and of LP (B1a = 0): the nodes'
+                   errors against VCM, VCM's against VDD/2, the supply current, and every node
+                   voltage written by wrnodev;
+  br_MODE.sp       the AC response, Newton started from those voltages (.nodeset).
+
+The figures of the operating point are BR's. fp and Qp are fitted from the LP response, the
+notch is read from BR (sbq.post).
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sbq import measure, post  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+# Levels above the leaf cells; the conveyor comes from $SIGNOFF_NETLIST, drawn and extracted
+LEVELS = ["sbq_biquad", "sbq_comparator", "sbq_analog"]
+DRAWN = "sbq_conveyor"
+
+# Threshold shift drawn for this device (an Ibias2 diode of the biquad: the drawn conveyor's
+# devices are renumbered by extraction), printed by every deck to show one mismatch draw
+PROBE = "xbq.xna.nsg13_lv_nmos"
+
+# Operating point. ngspice finds each analysis's operating point afresh. On this circuit Newton
+# from the mid-supply nodeset fails: the comparator and the lag replica are off, and some of
+# their nodes are held only by junction leakage. With 1e12 ohm from every node to ground
+# (rshunt, 0.6 pA at mid-supply, as the comparator bench has it) gmin stepping finds the
+# working point in about 26 s at tt, where without it Newton, gmin and source stepping all
+# failed and only the end of a 400 us transient from zero (ngspice's optran, about a minute)
+# gave one. So BR's operating point is found once, by Newton, gmin and source stepping and then
+# that transient, or by the transient alone where the first stops; its node voltages are
+# written, and each AC deck starts Newton from them (.nodeset, 4 s at tt with rshunt; without
+# rshunt Newton from them failed and the AC deck fell back on the transient). The AC decks keep
+# the same fall-backs behind Newton. Each mode has its own: in LP, whose CC1 OTA6 is off,
+# Newton from BR's voltages failed, and from mid-supply gmin and source stepping failed and the
+# transient took about 85 s; LP's search starts from BR's voltages.
+OP_ATTEMPTS = ("optran 1 1 1 0.1u 400u 0", "optran 0 0 0 0.1u 400u 0")
+RSHUNT = "1e12"
+
+# A node of the filter that sits further than this from VCM at the operating point is a dead
+# filter, not a working point: the run fails
+NODE_LIMIT_MV = 100.0
+
+# Sweeps as the notch and the pole fit need them (design notes 2.9: 1000 points a decade for the
+# notch's parabola). The LP sweep stops at 125 kHz (fp up to 31 kHz): above it the response,
+# under -30 dB, turns its phase through feedthrough and VCM's rising impedance beyond its loop's
+# crossover, and a fit over a sweep to 2 MHz found no pole pair at tt.
+SWEEPS = {"br": "dec 1000 1k 100k", "lp": "dec 50 500 125k"}
+# [B1a B2b B3a] of each mode measured here
+MODES = {"br": measure.MODES["br"], "lp": measure.MODES["lp"]}
+
+
+def typical_code():
+    text = (ROOT / "benches" / "typical_code.inc").read_text()
+    match = re.search(r"^\.param\s+typical_code\s*=\s*(\d+)\s*$", text, re.M)
+    if not match:
+        raise RuntimeError("benches/typical_code.inc holds no typical_code")
+    return int(match.group(1))
+
+
+def spiceinit(folder):
+    kit = KIT / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi '{kit / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def netlist_holds_drawn(path):
+    """The leaf netlist must define the conveyor: this bench measures the drawn one."""
+    text = Path(path).read_text()
+    if not re.search(rf"^\.subckt\s+{DRAWN}\s", text, re.M | re.I):
+        raise RuntimeError(f"$SIGNOFF_NETLIST defines no {DRAWN}: list it in the bench's cell")
+
+
+def deck(mode, code, nodeset=None):
+    """sbq_analog in MODE at CODE, with START as .nodeset (default: mid-supply)."""
+    b1a, b2b, b3a = MODES[mode]
+    start = nodeset if nodeset is not None else ROOT / "benches" / "operating_point.inc"
+    includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+                f".include {STDCELLS}"]
+    includes += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in LEVELS]
+    return "\n".join(["shelfbiquad band-reject at the typical calibrated code", *includes]) + f"""
+
+.include {ROOT / 'benches' / 'static_pins.inc'}
+.param code = {code}
+.param half = 1
+.param b1a  = {b1a}
+.param b2b  = {b2b}
+.param b3a  = {b3a}
+.param cmp  = 0
+
+* supplies and reference
+vdd    vdd   0   {{vdd}}
+vss    vss   0   0
+iref   iref  0   100n
+
+* input through the source's 10 kohm, output on its 50 fF load
+vin    in_s  0   dc {{vdd/2}} ac 1
+rin    in_s  in  10k
+cout   out   vss 50f
+vclk   clk   0   0
+
+xdut   in out iref clk code0 code1 code2 code3 code4 code5 half en_b1a en_b2b en_b3a cmp_en dec vdd vss sbq_analog
+xpins  code0 code1 code2 code3 code4 code5 half en_b1a en_b2b en_b3a cmp_en vdd vss bench_static_pins
+
+.include {start}
+.option rshunt={RSHUNT}
+"""
+
+
+def report_op(mode):
+    """Control lines that print MODE's operating point as name = value."""
+    return f"""save v(out) v(xdut.vcm) v(xdut.xbq.v1) v(xdut.xbq.v2) v(vdd) i(vdd)
+op
+let vcm_err_mv = (v(xdut.vcm) - v(vdd)/2)/1m
+let v1_err_mv  = (v(xdut.xbq.v1) - v(xdut.vcm))/1m
+let v2_err_mv  = (v(xdut.xbq.v2) - v(xdut.vcm))/1m
+let out_err_mv = (v(out) - v(xdut.vcm))/1m
+let idd_ua     = -i(vdd)/1u
+echo "{mode}_vcm_err_mv = $&vcm_err_mv"
+echo "{mode}_v1_err_mv = $&v1_err_mv"
+echo "{mode}_v2_err_mv = $&v2_err_mv"
+echo "{mode}_out_err_mv = $&out_err_mv"
+echo "{mode}_idd_ua = $&idd_ua"
+"""
+
+
+def op_deck(code, mode, attempt, start=None):
+    """MODE's operating point by ATTEMPT from START; every node voltage to op_MODE.ic."""
+    return deck(mode, code, start) + f"""
+.control
+print @n.xdut.{PROBE}[delvto]
+{attempt}
+{report_op(mode)}wrnodev op_{mode}.ic
+.endc
+.end
+"""
+
+
+def ac_deck(code, mode, nodeset):
+    """MODE's operating point and AC response, Newton from NODESET."""
+    return deck(mode, code, nodeset) + f"""
+.control
+print @n.xdut.{PROBE}[delvto]
+{OP_ATTEMPTS[0]}
+{report_op(mode)}save v(out)
+ac {SWEEPS[mode]}
+wrdata br_{mode}.dat re(v(out)) im(v(out))
+.endc
+.end
+"""
+
+
+def node_voltages(path):
+    """wrnodev's .ic lines as {node: volts}; a missing file, an unread line or a non-finite value fails."""
+    if not path.is_file():
+        raise RuntimeError(f"no {path.name} was written")
+    voltages = {}
+    for line in path.read_text().splitlines():
+        if not line.startswith(".ic "):
+            continue
+        match = re.match(r"\.ic (v\([^)]+\)) = (\S+)$", line)
+        if not match:
+            raise RuntimeError(f"{path.name}: unread line {line!r}")
+        number = float(match.group(2))
+        if not math.isfinite(number):
+            raise RuntimeError(f"{path.name}: {line}")
+        voltages[match.group(1)] = number
+    if not voltages:
+        raise RuntimeError(f"{path.name} holds no node voltage")
+    return voltages
+
+
+def ngspice(folder, name, text):
+    (folder / name).write_text(text)
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log = result.stdout + result.stderr
+    (folder / (name + ".log")).write_text(log)
+    errors = re.findall(r"^(?:Error|.*fatal|.*Timestep too small).*$", log, re.M | re.I)
+    if result.returncode != 0 or errors:
+        first = errors[0].strip() if errors else f"exit {result.returncode}"
+        raise RuntimeError(f"{name}: {first}; see {folder / (name + '.log')}")
+    return log
+
+
+def value(log, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    if not match:
+        raise RuntimeError(f"the run printed no {name}")
+    number = float(match.group(1))
+    if not math.isfinite(number):
+        raise RuntimeError(f"the run printed {name} = {match.group(1)}")
+    return number
+
+
+def threshold(log):
+    match = re.search(r"\[delvto\]\s*=\s*(\S+)", log)
+    if not match:
+        raise RuntimeError("the run printed no threshold of the probe device")
+    return float(match.group(1))
+
+
+NODES = ("v1_err_mv", "v2_err_mv", "out_err_mv")
+
+
+def operating_figures(log, mode):
+    """MODE's operating-point figures; a node far from VCM fails the run."""
+    figures = {name: value(log, f"{mode}_{name}") for name in ("vcm_err_mv", *NODES, "idd_ua")}
+    for name in NODES:
+        if abs(figures[name]) > NODE_LIMIT_MV:
+            raise RuntimeError(f"{mode}: {name} = {figures[name]:.4g} at the operating point: no working filter")
+    return figures
+
+
+def operating_point(folder, code, mode, start=None):
+    """(log, node voltages) of MODE's operating point from START, by the first attempt that gives one."""
+    failures = []
+    for number, attempt in enumerate(OP_ATTEMPTS, 1):
+        (folder / f"op_{mode}.ic").unlink(missing_ok=True)
+        try:
+            log = ngspice(folder, f"br_op_{mode}_{number}.sp", op_deck(code, mode, attempt, start))
+            operating_figures(log, mode)
+            return log, node_voltages(folder / f"op_{mode}.ic")
+        except RuntimeError as failure:
+            failures.append(str(failure))
+    raise RuntimeError(f"no operating point in {mode.upper()}: " + " | ".join(failures))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist_holds_drawn(os.environ["SIGNOFF_NETLIST"])
+    spiceinit(folder)
+    code = typical_code()
+
+    thresholds, figures, start = [], {}, None
+    for mode in MODES:
+        log, nodes = operating_point(folder, code, mode, start)
+        thresholds.append(threshold(log))
+        figures[mode] = operating_figures(log, mode)
+        nodeset = folder / f"op_{mode}.nodeset"
+        nodeset.write_text("".join(f".nodeset {node} = {volts:.10g}\n" for node, volts in nodes.items()))
+        log = ngspice(folder, f"br_{mode}.sp", ac_deck(code, mode, nodeset))
+        start = nodeset
+        thresholds.append(threshold(log))
+        operating_figures(log, mode)
+    if len(set(thresholds)) != 1:
+        raise RuntimeError(f"the decks drew different mismatch: {thresholds}")
+
+    notch = post.br(folder)
+    for name in ("vcm_err_mv", *NODES, "idd_ua"):
+        print(f"{name} = {figures['br'][name]:.6g}")
+    print(f"idd_lp_ua = {figures['lp']['idd_ua']:.6g}")
+    for name, number in notch.items():
+        print(f"{name} = {number:.6g}")
+    print(f"dvth_mv = {thresholds[0] * 1e3:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, measure.MeasureError) as failure:
+        print(f"br.py: {failure}", file=sys.stderr)
+        sys.exit(1)
