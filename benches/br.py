@@ -13,7 +13,7 @@ one device's threshold to show it), two for each mode:
   br_op_MODE_N.sp  the operating point of BR (B1a = B3a = 1) and of LP (B1a = 0): the nodes'
                    errors against VCM, VCM's against VDD/2, the supply current, and every node
                    voltage written by wrnodev;
-  br_MODE.sp       the AC response, Newton started from those voltages (.nodeset).
+  br_MODE_N.sp     the AC response, Newton started from those voltages (.nodeset).
 
 The figures of the operating point are BR's. fp and Qp are fitted from the LP response, the
 notch is read from BR (sbq.post).
@@ -51,7 +51,11 @@ PROBE = "xbq.xna.nsg13_lv_nmos"
 # that transient, or by the transient alone where the first stops; its node voltages are
 # written, and each AC deck starts Newton from them (.nodeset, 4 s at tt with rshunt; without
 # rshunt Newton from them failed and the AC deck fell back on the transient). The AC decks keep
-# the same fall-backs behind Newton. Each mode has its own: in LP, whose CC1 OTA6 is off,
+# the same fall-backs behind Newton, and the transient alone behind them. Where the operating
+# point came from the transient (ss_hot, ff_cold, ss_cold), Newton from its voltages converged
+# at ss_hot and ff_cold and failed at ss_cold, where the whole search ran again in each AC deck
+# (about 4 minutes each). With Newton and the transient alone (no gmin or source stepping), the
+# transient stopped at ss_cold with "timestep too small". Each mode has its own: in LP, whose CC1 OTA6 is off,
 # Newton from BR's voltages failed, and from mid-supply gmin and source stepping failed and the
 # transient took about 85 s; LP's search starts from BR's voltages.
 OP_ATTEMPTS = ("optran 1 1 1 0.1u 400u 0", "optran 0 0 0 0.1u 400u 0")
@@ -158,12 +162,12 @@ print @n.xdut.{PROBE}[delvto]
 """
 
 
-def ac_deck(code, mode, nodeset):
-    """MODE's operating point and AC response, Newton from NODESET."""
+def ac_deck(code, mode, nodeset, attempt):
+    """MODE's operating point by ATTEMPT, Newton first from NODESET, and its AC response."""
     return deck(mode, code, nodeset) + f"""
 .control
 print @n.xdut.{PROBE}[delvto]
-{OP_ATTEMPTS[0]}
+{attempt}
 {report_op(mode)}save v(out)
 ac {SWEEPS[mode]}
 wrdata br_{mode}.dat re(v(out)) im(v(out))
@@ -247,6 +251,18 @@ def operating_point(folder, code, mode, start=None):
     raise RuntimeError(f"no operating point in {mode.upper()}: " + " | ".join(failures))
 
 
+def response(folder, code, mode, nodeset):
+    """Log of MODE's AC deck, by the first operating-point attempt with which it runs."""
+    failures = []
+    for number, attempt in enumerate(OP_ATTEMPTS, 1):
+        (folder / f"br_{mode}.dat").unlink(missing_ok=True)
+        try:
+            return ngspice(folder, f"br_{mode}_{number}.sp", ac_deck(code, mode, nodeset, attempt))
+        except RuntimeError as failure:
+            failures.append(str(failure))
+    raise RuntimeError(f"no AC response in {mode.upper()}: " + " | ".join(failures))
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist_holds_drawn(os.environ["SIGNOFF_NETLIST"])
@@ -260,7 +276,7 @@ def main():
         figures[mode] = operating_figures(log, mode)
         nodeset = folder / f"op_{mode}.nodeset"
         nodeset.write_text("".join(f".nodeset {node} = {volts:.10g}\n" for node, volts in nodes.items()))
-        log = ngspice(folder, f"br_{mode}.sp", ac_deck(code, mode, nodeset))
+        log = response(folder, code, mode, nodeset)
         start = nodeset
         thresholds.append(threshold(log))
         operating_figures(log, mode)
