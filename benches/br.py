@@ -107,6 +107,7 @@ def deck(mode, code, nodeset=None):
     return "\n".join(["shelfbiquad band-reject at the typical calibrated code", *includes]) + f"""
 
 .include {ROOT / 'benches' / 'static_pins.inc'}
+.include {ROOT / 'benches' / 'iref_sink.inc'}
 .param code = {code}
 .param half = 1
 .param b1a  = {b1a}
@@ -117,7 +118,7 @@ def deck(mode, code, nodeset=None):
 * supplies and reference
 vdd    vdd   0   {{vdd}}
 vss    vss   0   0
-iref   iref  0   100n
+xiref  iref  vss bench_iref_sink
 
 * input through the source's 10 kohm, output on its 50 fF load
 vin    in_s  0   dc {{vdd/2}} ac 1

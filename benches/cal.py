@@ -28,7 +28,9 @@ from sbq import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-LEVELS = ["sbq_conveyor", "sbq_biquad", "sbq_comparator", "sbq_digital", "sbq_analog", "sbq_top"]
+# The conveyor comes from $SIGNOFF_NETLIST (the bench's cell list names it, so it is the drawn
+# conveyor's extraction); the levels above it are the project's own netlists.
+LEVELS = ["sbq_biquad", "sbq_comparator", "sbq_digital", "sbq_analog", "sbq_top"]
 
 F_REF = 20e3
 PERIOD = 1 / F_REF
@@ -49,7 +51,7 @@ RELTOL = 1e-4
 TOLERANCES = "method=gear reltol={reltol:g} abstol=1e-13 chgtol=1e-16"
 
 # Threshold shift drawn for this device, printed by both decks to show one mismatch draw
-PROBE = "xbq.xcc1.x3.xm1.nsg13_lv_nmos"
+PROBE = "xbq.xna.nsg13_lv_nmos"
 
 
 def typical_code(name="typical_code"):
@@ -156,6 +158,13 @@ print @n.xdut.xana.{PROBE}[delvto]
 """
 
 
+# The released-filter decks tie every node to ground through 1e12 ohm (ngspice's rshunt, 0.6 pA
+# at mid-supply), as the comparator bench does: the comparator and the lag replica are off in
+# every released mode and some of their nodes are held only by leakage, and without it Newton
+# failed in BR and AP even from the mode's own operating point.
+RSHUNT = 1e12
+
+
 def analog_head(vdd, code, nodeset=None):
     """The released filter at the held code: sbq_analog ahead of everything else, so that it
     draws the same mismatch as in the calibration transient."""
@@ -174,6 +183,7 @@ xdut   in out iref clk code0 code1 code2 code3 code4 code5 half en_b1a en_b2b en
 xpins  code0 code1 code2 code3 code4 code5 half en_b1a en_b2b en_b3a cmp_en vdd vss bench_static_pins
 
 .include {start}
+.option rshunt={RSHUNT:g}
 """
 
 

@@ -56,8 +56,8 @@ vvcm2  vcm2  0   {vdd/2}
 set num_threads=1
 save v(out) v(cin2) v(src2)
 * Operating point from a 400 us transient that starts from zero with the
-* sources on (ngspice's optran), as the br deck takes it: Newton from the
-* nodeset alone finds a wrong state of the filter on this larger netlist.
+* sources on (ngspice's optran): Newton from the nodeset alone finds a wrong
+* state of the filter on this larger netlist.
 optran 0 0 0 0.1u 400u 0
 ac dec 200 2k 200k
 wrdata lag_ibp.dat re(v(out)) im(v(out))

@@ -444,3 +444,49 @@ of diffusion beyond the gate, as every other device here). Only the schematic in
 own): the detector's off current reads 8.59 nA at ff_hot as before (limit 10), the OTA's
 common-mode room 56 mV at ss_hot and VCM's DC resistance 95.9 kohm at tt (comparator, ota and vcm
 benches, 2026-12-25).
+
+**10.6 The cal bench simulated the conveyor's schematic.** The cal and cal_late benches listed
+no sbq_conveyor among their cells, and cal.py included cells/sbq_conveyor.spice, so their three
+conveyors were the schematic, not the drawn conveyor's extraction that every deck bench
+simulates; their figures before this note are schematic figures. Both benches now list
+sbq_conveyor, cal.py takes it from the sign-off netlist, and the device that prints the mismatch
+draw is an Ibias2 diode of the biquad (the extraction renumbers the conveyor's devices).
+
+**10.7 The band-reject bench as a command bench.** The br deck took three operating points, each
+a failing Newton, gmin and source stepping and a 400 us transient; at ff_cold its operating point
+stopped at node iref (the bench's bare 100 nA source, as in 9.12). benches/br.py finds BR's and
+LP's operating points once each and starts each AC deck's Newton from their node voltages, as
+the cal bench does. Newton from the transient's voltages still failed in BR at tt (114 s for one
+operating point): the comparator's and lag replica's nodes, held only by leakage, are not
+reached by the transient's end. With 1e12 ohm from every node to ground (rshunt, as the
+comparator bench has it) gmin stepping finds BR's point in 19 to 26 s and Newton from its
+voltages converges in 4 s; VCM's error moved from -0.2667 to -0.2640 mV. In LP (CC1's OTA6 off)
+Newton from BR's voltages failed, so LP has its own operating-point deck. IREF now comes from the
+reference sink of 10.3, which takes its DC value in an operating point. The cal bench's
+released-filter decks carry the same rshunt: without it Newton from a mode's own operating
+point failed in BR and AP (22 s and 80 s at tt). br at tt: 22.94 dB, notch +12.87%, fp
+19.91 kHz, Qp 0.760, in 167 s (br bench, extracted conveyor, 2026-12-25).
+
+**10.8 Where the notch sits (br_notch, +12.9% at tt).** Traced on one operating point in BR with
+AC in HP, LP and BR from it (a diagnosis run, tt): CC1's path V1 to OUT lags 3.7 degrees at fp,
+CC2's V1 to V2 4.9 degrees, CC3's V2 to OUT 4.25 degrees with a gain of 0.899. The notch lies
+where the HP and LP terms balance in magnitude, 22.70 kHz, 2% above the loop's resonance fitted
+from V1 (22.17 kHz, Qp 0.62); the low-pass fp that the specification and the calibration use
+reads each lag on the way out as a lower fp (20.77 kHz from V2, 19.91 kHz at OUT): CC2's lag costs
+about 6% and CC3's 5%. The lag is the drawn conveyor's mirror and node-B poles, not a mismatch
+of B or R_X; superposition holds to 0.9%. Three design attempts, each a resistor in series with
+C2 to lead V2 by the conveyors' lag (br bench, extracted conveyor, 2026-12-25):
+- 54 kohm, C1 and C2 unchanged: notch -3.8% but Qp 0.54 (under the 0.601 of qp_cal) and fp 19%
+  higher at the same code. Not kept.
+- rhigh, about 51 kohm, C1 8.8 pF and C2 23.4 pF to hold Qp and fp: notch -0.16% at tt, -1.48
+  ss_hot, +2.72 ff_cold, +5.18 ff_hot, -7.59% ss_cold (Qp 0.593). rhigh's corners and its
+  -2300 ppm/K spread the lead 2.7 times from ss_cold to ff_hot, and no value meets both ends.
+- rppd (1 um x 195 um), same capacitors: the br rows met at all five corners (notch -2.96 to
+  +3.19%, depth 26.2 to 43.1 dB, Qp 0.648 to 0.726). But the lag bench at tt then put the
+  calibration's zero at -9.61% of fp (against -1.01% without it): the lead raises the low-pass
+  fp, while the detector reads iBP, which leaves through CC2's Z2 without the lead, and the lag
+  replica adds lag that nothing cancels. Calibration would hold fp 7 to 10% high, so the
+  resistor was taken out again. A lead that centres the notch needs the detector's path led
+  the same way (the lag replica and the iBP output), which is left open.
+The mismatch samples read +6.3 and +13.3% (two samples), a spread of about 5% from B and R_X's
+matching, so br_notch_mismatch would stay out of reach with the notch centred.
