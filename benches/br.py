@@ -118,7 +118,7 @@ def deck(mode, code, nodeset=None):
 * supplies and reference
 vdd    vdd   0   {{vdd}}
 vss    vss   0   0
-xiref  iref  vss bench_iref_sink
+xiref  iref  vss bench_iref_sink i0=100n
 
 * input through the source's 10 kohm, output on its 50 fF load
 vin    in_s  0   dc {{vdd/2}} ac 1
