@@ -490,3 +490,30 @@ C2 to lead V2 by the conveyors' lag (br bench, extracted conveyor, 2026-12-25):
   the same way (the lag replica and the iBP output), which is left open.
 The mismatch samples read +6.3 and +13.3% (two samples), a spread of about 5% from B and R_X's
 matching, so br_notch_mismatch would stay out of reach with the notch centred.
+
+**10.9 The detector at ss_cold: an attempt not kept.** At ss_cold the comparator bench's
+residual offset read 0.58 mV with the wrong sign, and on this revision its transient stops at a
+strobe edge (517.6 us, "timestep too small" at node vcm; before sbq_ota's junction areas of 10.5
+it stopped at 317.6 us). Traced in saved waveforms of a copy of the bench: during the 4.4 us of
+auto-zero the preamp, in unity gain, rang at 1.7 MHz with 26 mV at its inputs (az_move 7.3 mV;
+0.004 at tt). The two 0.3/0.13 transmission gates in series of the auto-zero switch measure 424
+kohm each at ss_cold (27 kohm at tt), a pole inside the loop beside sbq_ota's mirror poles, and
+with 75 fF on the preamp outputs the loop crossed over above those poles; the 0.3 um sample
+switch's 424 kohm with about 300 fF behind it lagged the sampled input, which the detector reads
+as 0.4 to 0.5 mV of offset. With auto-zero and sample gates 1.2 um wide, 150 fF on the preamp
+outputs, wire loads on twelve nodes, the VCM-side replica resistance as a 0.15/8 um transmission
+gate, about 30 fF on the latch's first-stage nodes and the bench's VCM from sbq_vcm, the bench met
+the rows at tt (0.0135 mV), ss_cold (0.064 mV, az_move 0.22 mV), ff_cold and ff_hot (0.11 and
+0.13 mV), but stopped at ss_hot (166.7 us, at a node of sbq_vcm's rhigh divider); under mismatch
+the sign was right in 6 of 9 finished samples (4 of 8 before) but the residual rose to 0.48 mV,
+since the wider switches release four times the channel charge onto the floating preamp inputs.
+With that detector the whole-circuit calibration transient stopped at ss_cold at 549.99 us
+("timestep too small"), so the change was not kept (comparator and cal benches, 2026-12-25).
+Two findings stand: the mismatch sample whose sign was wrong both ways had both first-stage latch
+nodes at 0.1 V within 2 ns, before the second stage's tail turned on, so the second stage's own
+mismatch decided (30 fF on those nodes fixed that sample); and the flip of a settled decision
+seen at ss_cold was the solver landing on the latch's other state within one failed step, not a
+physical flip. The bench's stops follow zero-bias rhigh resistors and the MIM's series
+resistance at switch edges (an ideal resistor or capacitor in their place ran through); with a
+10 ns maximum step the unchanged bench runs at ss_cold (residual 0.229 mV, wrong sign) and ss_hot
+but stops at tt.
