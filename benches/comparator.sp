@@ -11,6 +11,10 @@
 * junctions tie down: at ss_cold no operating point converged until every
 * node got 1e12 ohm to ground (ngspice's rshunt, 0.6 pA at mid-supply).
 .option itl1=1000 itl6=200 rshunt=1e12
+* Trapezoidal integration: with gear the transient stopped at ss_cold at a strobe
+* edge ("timestep too small" at vcm, 517.6 us); with trap it runs at every corner,
+* and its figures at the other corners lie close to gear's (design note 10.10).
+.option method=trap
 
 .param amp = 15m
 .param fclk = 20k
