@@ -517,3 +517,16 @@ physical flip. The bench's stops follow zero-bias rhigh resistors and the MIM's 
 resistance at switch edges (an ideal resistor or capacitor in their place ran through); with a
 10 ns maximum step the unchanged bench runs at ss_cold (residual 0.229 mV, wrong sign) and ss_hot
 but stops at tt.
+
+**10.10 The comparator bench with trapezoidal integration.** On this revision the comparator
+bench's transient stopped at ss_cold at a strobe edge (517.6 us, "timestep too small" at the
+bench's node vcm), so no detector row had a value there. Tried on copies of the bench at ss_cold:
+100 transient iterations a point (itl4) stopped at the same instant; the bench's VCM from sbq_vcm
+in place of its 10 kohm and 0.94 pF, or a plain 0.94 pF in place of the MIM, stopped at 567.6 us;
+gmin 1e-11 stopped at 517.6 us and rshunt 1e10 at 171 us; a 10 ns maximum step ran at ss_cold
+and ss_hot but stopped at tt (475.0 us). Trapezoidal integration ran at all five corners: tt
+0.0285 mV of residual offset, right sign, 46.3 dB, off current 0.79 nA, strobe margin 11.32 us
+(the gear run before 10.5 read 0.0286 mV and 11.33 us); ss_hot 0.048 mV; ff_cold 0.018 mV; ff_hot
+0.015 mV and 8.59 nA off; ss_cold 0.288 mV with the wrong sign, 45.6 dB, 0.21 nA, 7.40 us
+(comparator bench, schematic, 2026-12-25). The bench now integrates by trap; the detector's
+offset and sign at ss_cold stay open (10.9).
