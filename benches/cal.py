@@ -14,7 +14,6 @@ finds every analysis's operating point afresh).
 """
 
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -24,6 +23,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sbq import measure  # noqa: E402
+from sbq.nodes import node_voltages  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -236,26 +236,6 @@ wrdata ac_{mode}.dat re(v(out)) im(v(out))
 .endc
 .end
 """
-
-
-def node_voltages(path):
-    """wrnodev's .ic lines as {node: volts}; a missing file, an unread line or a non-finite value fails."""
-    if not path.is_file():
-        raise RuntimeError(f"no {path.name} was written")
-    voltages = {}
-    for line in path.read_text().splitlines():
-        if not line.startswith(".ic "):
-            continue
-        match = re.match(r"\.ic (v\([^)]+\)) = (\S+)$", line)
-        if not match:
-            raise RuntimeError(f"{path.name}: unread line {line!r}")
-        number = float(match.group(2))
-        if not math.isfinite(number):
-            raise RuntimeError(f"{path.name}: {line}")
-        voltages[match.group(1)] = number
-    if not voltages:
-        raise RuntimeError(f"{path.name} holds no node voltage")
-    return voltages
 
 
 def operating_point(folder, vdd, code, mode):

@@ -1,0 +1,30 @@
+# ============================================================================
+# sbq/nodes.py                     node voltages that ngspice's wrnodev writes
+# ============================================================================
+"""Reads the .ic lines that ngspice's wrnodev writes, for a bench that carries one deck's
+operating point into another deck as .nodeset."""
+
+import math
+import re
+
+IC_LINE = re.compile(r"\.ic (v\([^)]+\)) = (\S+)$")
+
+
+def node_voltages(path):
+    """wrnodev's .ic lines as {node: volts}; a missing file, an unread line or a non-finite value fails."""
+    if not path.is_file():
+        raise RuntimeError(f"no {path.name} was written")
+    voltages = {}
+    for line in path.read_text().splitlines():
+        if not line.startswith(".ic "):
+            continue
+        match = IC_LINE.match(line)
+        if not match:
+            raise RuntimeError(f"{path.name}: unread line {line!r}")
+        number = float(match.group(2))
+        if not math.isfinite(number):
+            raise RuntimeError(f"{path.name}: {line}")
+        voltages[match.group(1)] = number
+    if not voltages:
+        raise RuntimeError(f"{path.name} holds no node voltage")
+    return voltages
