@@ -49,8 +49,10 @@ signoff: setup gds
 
 # ---- generated constants ----------------------------------------------------
 
+# signoff sim exits non-zero when a row is missed (the function row is open), so its status
+# is not the test here: scripts/typical_code.py fails when a run printed no code.
 typical-code: setup
-	$(SIM) cal --corner tt --samples 0 --at temp=27,70
+	-$(SIM) cal --corner tt --samples 0 --at temp=27,70
 	$(PYTHON) scripts/typical_code.py build/signoff/shelfbiquad.sim.cal/spec/cal benches/typical_code.inc
 
 # ---- layout -------------------------------------------------------------------
