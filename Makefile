@@ -23,7 +23,7 @@ build/.setup: requirements.txt
 # ---- demo -------------------------------------------------------------------
 
 demo: setup
-	$(SIM) cal --corner tt --samples 0
+	-$(SIM) cal --corner tt --samples 0
 	$(PYTHON) scripts/plot_cal.py build/signoff/shelfbiquad.sim.cal/spec/cal/tt doc/cal_tt.png
 
 # ---- tests ------------------------------------------------------------------
