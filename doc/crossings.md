@@ -251,3 +251,49 @@ X1, 118.9 us at X2, 161.5 us at X3 and 142.7 us at X4 after the 1 us ramp, and a
 1 ms ramp, so the row is met at every crossing. VCM is the slowest line at each.
 
 A complete table in one source state needs the script run again once the checkout settles.
+
+## 6. Runs of the third cut
+
+The block benches ran again at the four crossings on 2026-12-25 with the same script, on the
+drawn conveyor's extraction and the other cells' schematics, each bench at one crossing at a
+time, two streams side by side:
+
+    CROSSINGS_OUT=build/crossings3/a scripts/crossings.sh ota conveyor dac      (13:30 to 13:40 UTC)
+    CROSSINGS_OUT=build/crossings3/b scripts/crossings.sh vcm startup           (13:30 to 13:40 UTC)
+    CROSSINGS_OUT=build/crossings3/c scripts/crossings.sh comparator            (from 14:15 UTC)
+    CROSSINGS_OUT=build/crossings3/d scripts/crossings.sh loops lag             (14:15 to 14:40 UTC)
+
+The first two streams ran on commit 5fc6f62 (sbq_ota's junction areas of design note 10.5), the
+last two after commit e4ed35f (the comparator bench's trapezoidal integration, design note 10.10),
+all with the typical code 20 that benches/typical_code.inc held until 14:46 UTC (it now holds 22,
+from the cal bench on the drawn conveyor). The comparator stream also ran each crossing's ten
+mismatch samples; it was stopped during X3 to free the machine for CI, so the comparator has no
+figures at X3 and X4 in this pass.
+
+| bench | figure | row | X1 | X2 | X3 | X4 |
+| ----- | ------ | --- | -- | -- | -- | -- |
+| ota | cm_room_mv (least line) | ota_headroom, at least 50 mV | 250 | 97 | 208 | 169 |
+| conveyor | x_pm_deg | x_loop, at least 60 deg | 86.22 | 86.60 | 86.68 | 86.04 |
+| conveyor | iz1_ix | conveyor_z1_gain, 0.97 to 1.03 | 0.9981 | 0.9972 | 0.9979 | 0.9977 |
+| conveyor | off_iz_na | conveyor_gated_off, at most 0.1 nA | 1.9e-05 | 0.0101 | 0.0014 | 4.8e-05 |
+| dac | ratio_lo | dac_low, at most 0.6 | 0.5115 | 0.5228 | 0.5186 | 0.5103 |
+| dac | ratio_hi | dac_high, at least 1.7 | 1.852 | 1.861 | 1.866 | 1.846 |
+| dac | dnl_min_lsb | dac_monotonic, at least 0 LSB | 0.981 | 0.968 | 0.984 | 0.969 |
+| vcm | zout_dc_kohm | vcm_stiff, at most 125 kohm | 87.4 | 108.6 | 93.6 | 97.8 |
+| vcm | pm_deg | vcm_loop, at least 60 deg | 89.5 | 89.6 | 89.6 | 89.5 |
+| startup | startup_us | startup, at most 500 us | 210.1 | 149.2 | 154.0 | 175.8 |
+| comparator | resid_offset_mv | detector_offset, at most 0.2 mV | 0.0397 | 0.0079 | not run | not run |
+| comparator | sign_ok | detector_sign, at least 1 | 1 | 1 | not run | not run |
+| comparator | preamp_gain_db | detector_gain, at least 40 dB | 47.64 | 44.32 | not run | not run |
+| comparator | idd_off_na | detector_off, at most 10 nA | 0.36 | 6.04 | not run | not run |
+| comparator | strobe_margin_us | strobe_margin, at least 3 us | 7.15 | 15.20 | not run | not run |
+| loops | pm_min_deg | loops, at least 60 deg | no value | 67.95 | 68.72 | no value |
+| lag | cal_bias_pct | cal_zero, -2 to 2% | -1.31 | -0.79 | -1.05 | -1.04 |
+| lag | fp_khz | - | 23.21 | 16.66 | 17.67 | 22.66 |
+
+Every row with a value is met at every crossing. The loops bench still finds no operating point
+at X1 and X4 (slow MOS): its transient start stops with "timestep too small" (section 4.2), so the
+least loop margin at slow MOS below 70 C is not shown there. Under mismatch at X1, 5 of 10
+comparator samples stopped at switch edges, and at X2 the residual offset reached 0.264 mV and the
+sign was wrong in 7 of 10 samples, as at tt (signoff/pending, the detector's mismatch rows). The
+crossing cases are not rows of the sign-off yet.
