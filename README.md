@@ -10,9 +10,10 @@ Implemented by Advanced CMOS Active Elements" (SMACD 2018), built here from subt
 
 This is the second cut on transistors. The OTA's mirrors are sized for noise and matching, the
 filter's impedance is scaled by two, a replica of the low-pass path's lag sits ahead of the
-detector, VCM is stiff, and the conveyor is drawn: every bench simulates its three instances from
-the extracted layout. Several rows of the specification are still open. Section 2 lists every
-figure with its run, and signoff/pending lists what is open and why.
+detector, VCM is stiff, and the conveyor is drawn: every bench, the whole-circuit calibration
+bench included, simulates its three instances from the extracted layout. Several rows of the
+specification are still open. Section 2 lists every figure with its run, and signoff/pending
+lists what is open and why.
 
 ## 1. Block diagram
 
@@ -148,8 +149,9 @@ draws the conveyor (layout/sbq_conveyor.tcl) into build/gds; the GDS is never co
 requirements.txt. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
-`make typical-code` reruns the calibration at tt and writes the typical calibrated code that the
-band-reject, distortion and noise benches use into benches/typical_code.inc.
+`make typical-code` reruns the calibration at tt, 27 C and 70 C, and writes the typical
+calibrated codes that the band-reject, ripple, distortion and noise benches use into
+benches/typical_code.inc (22 and 31 on this cut).
 
 ## 6. Layout of the repository
 
