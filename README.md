@@ -50,40 +50,42 @@ four followers, the lag replica and the detector's preamp are all instances of i
 
 ## 2. Results
 
-The figures below come from single-bench runs (`signoff sim signoff/shelfbiquad.toml BENCH
---corner C`) of this cut on 2026-12-25. "Extracted" marks a run that simulates the three
-conveyors from the drawn conveyor's extraction; every other cell is its schematic, with junction
-areas and estimated wire loads. No model exists yet. "All corners" are tt (1.2 V, 27 C), ss_cold
-(1.08 V, 0 C), ss_hot (1.08 V, 70 C), ff_cold (1.32 V, 0 C) and ff_hot (1.32 V, 70 C). Rows
-marked open are in signoff/pending with their reasons.
+The figures below come from one run of `.ci/run` on a clean clone on 8 cores, started on
+2026-12-25 at 15:09 UTC (`signoff run signoff/shelfbiquad.toml`, every bench at the five corners
+and its mismatch samples). "Extracted" marks a bench that simulates the three conveyors from the
+drawn conveyor's extraction (Magic, capacitance only); every other cell is its schematic, with
+junction areas and estimated wire loads. Until this run the cal benches simulated the conveyor's
+schematic (design note 10.6). No model exists yet. "All corners" are tt (1.2 V, 27 C), ss_cold
+(1.08 V, 0 C), ss_hot (1.08 V, 70 C), ff_cold (1.32 V, 0 C) and ff_hot (1.32 V, 70 C). Rows marked
+open are in signoff/pending with their reasons.
 
 | figure | specification | value | run | state |
 | --- | --- | --- | --- | --- |
-| released LP fp after calibration, tt | 19 to 21 kHz | 20.63 kHz (code 20) | cal bench, extracted, in `.ci/run` | met |
-| released LP fp after calibration | 19 to 21 kHz, all corners | 20.54 (ss_cold, code 19), 20.99 (ss_hot, code 36), 20.46 (ff_cold, code 11), 20.57 kHz (ff_hot, code 21) | cal bench, extracted (ff_cold from a single-bench run) | met |
-| fp after calibration, mismatch | 19 to 21 kHz, 10 samples | 20.74 and 20.76 kHz in the first samples read | cal bench, extracted, in `.ci/run` | see signoff/pending |
-| Qp after calibration | 0.601 to 0.813 | 0.68 (ff_cold) to 0.73 (ss_hot) | cal bench, extracted | met |
-| mode shape error, worst mode | at most 1 dB | 3.3 dB (iBP) at tt; LP 1.3, HP 2.5, BR 1.4, AP 1.5 | cal bench, extracted | open |
-| mode phase error, worst mode | at most 30 deg | 27.9 (tt), 26.2 (ff_cold), 28.6 (ff_hot), 30.4 (ss_hot) in LP at 4 fp | cal bench, extracted | open |
-| supply current, worst mode, tt | at most 12 uA (stretch 6) | 10.1 uA (AP), 9.5 uA in LP | cal bench, extracted | met |
+| released LP fp after calibration, tt | 19 to 21 kHz | 20.63 kHz (code 22) | cal bench, extracted | met |
+| released LP fp after calibration | 19 to 21 kHz, all corners | 20.89 (ss_cold, code 22), 20.94 (ss_hot, code 39), 20.76 (ff_cold, code 13), 20.55 kHz (ff_hot, code 23) | cal bench, extracted | met |
+| fp after calibration, mismatch | 19 to 21 kHz, 10 samples | 19.998 to 20.886 kHz in nine samples, 21.175 kHz in sample 5 (code 25) | cal bench, extracted | open |
+| Qp after calibration | 0.601 to 0.813 | 0.739 (ff_cold) to 0.773 (ss_cold, ff_hot); 0.8175 at ss_hot | cal bench, extracted | open at ss_hot |
+| mode shape error, worst mode | at most 1 dB | 3.9 (ff_cold) to 5.3 dB (ss_hot), iBP worst; 4.3 dB at tt | cal bench, extracted | open |
+| mode phase error, worst mode | at most 30 deg | 36.4 (ff_cold) to 42.3 deg (ss_hot), LP at 4 fp | cal bench, extracted | open |
+| supply current, worst mode, tt | at most 12 uA (stretch 6) | 10.55 uA (AP), 9.91 uA in LP | cal bench, extracted | met |
 | cycles from reset release to DONE | at most 32 | 21.7 | cal bench, extracted | met |
-| calibration with EN raised after the supply settled | same code within 1, at most 32 cycles (ss_hot, ff_cold) | difference 0, 19.5 cycles at both (cal_late bench, schematic conveyor, before node B's resistor and the detector's last change) | cal_late bench, schematic | met then; not rerun on this revision |
-| strobe margin before DEC is read | at least 3 us | 7.4 us (ss_cold) to 11.3 us (tt) | comparator bench, schematic | met |
-| BR notch depth at the typical code | at least 20 dB | 22.9 to 24.0 dB, all corners | br bench, extracted | met |
-| BR notch frequency | within 5% of fp | 11.8 to 13.4%, all corners | br bench, extracted | open |
-| LP THD, 30 mVpp at 5 kHz, tt | at most 1% | 0.35% | thd bench, schematic | met |
-| LP output noise, 10 Hz to 200 kHz, tt | at most 200 uVrms | 180.2 (27 C, code 20), 176.6 (70 C, code 28) | noise bench (.noise), schematic | met |
-| OTA common-mode room | at least 50 mV | 56 mV (ss_hot) | ota bench, schematic | met |
-| conveyor X loop phase margin | at least 60 deg | 85.7 deg (ff_cold) | conveyor bench, extracted | met |
-| least margin of the other loops | at least 60 deg | 61.6 deg (ff_hot, CC3's node B) | loops bench, extracted | met |
-| where the detector's zero falls against fp | within 2% | -0.74% at tt; -0.9 to +1.5% over the corners before node B's resistor | lag bench, schematic | met |
-| VCM DC resistance; loop margin | at most 125 kohm; at least 60 deg | 84 to 114 kohm; 89 deg | vcm bench, schematic | met |
-| VCM ripple in every mode | at most 0.1 mV | 0.078 mV at ss_cold with 200 pF; with 120 pF 0.098 to 0.116 | ripple bench, extracted | open |
-| start-up from supply ramps of 1 us and 1 ms | at most 500 us | 172 to 195 us (VCM, 1 us ramp) | startup bench, extracted | met |
-| overload recovery, 300 mV step, LP, code 63 | within 1 mV at 300 us | at most 0.004 mV, all corners | overload bench, extracted | met |
-| DAC range: code 0, code 63 over nominal | at most 0.6; at least 1.7 | 0.513; 1.854 (tt) | dac bench, schematic | met |
-| detector residual offset; sign at +-0.5% of fp | at most 0.2 mV; right | 0.017 to 0.045 mV, right at tt, ss_hot, ff_cold, ff_hot; 0.58 mV and wrong at ss_cold | comparator bench, schematic | open at ss_cold |
-| detector under mismatch | 10 samples | residual 0.03 to 0.25 mV, sign wrong in 4 of 8, 2 samples stop | comparator bench, schematic | open |
+| calibration with EN raised after the supply settled | same code within 1, at most 32 cycles (ss_hot, ff_cold) | CAL_LATE | cal_late bench, extracted | CAL_LATE_STATE |
+| strobe margin before DEC is read | at least 3 us | 7.40 us (ss_cold) to 15.19 us (ff_hot) | comparator bench, schematic | met |
+| BR notch depth at the typical code | at least 20 dB | 21.7 (ff_cold) to 23.7 dB (ss_hot); 20.6 to 23.9 dB over 20 mismatch samples | br bench, extracted | met |
+| BR notch frequency | within 5% of fp | 11.9 (ss_hot) to 14.0% (ff_cold); +7.6 to +23.3% over 20 mismatch samples | br bench, extracted | open |
+| LP THD, 30 mVpp at 5 kHz, tt | at most 1% | 0.36% | thd bench, extracted | met |
+| LP output noise, 10 Hz to 200 kHz, tt | at most 200 uVrms | 129.7 (27 C, code 22), 189.6 (70 C, code 31) | noise bench (.noise), extracted | met |
+| OTA common-mode room | at least 50 mV | 56 mV (ss_hot, 120 nA line); 87 mV on the 408 nA line of CC3's top code | ota bench, schematic | met |
+| conveyor X loop phase margin | at least 60 deg | 85.7 (ff_cold) to 87.0 deg (ss_hot) | conveyor bench, extracted | met |
+| least margin of the other loops | at least 60 deg | 61.6 (ff_hot) to 72.2 deg (ss_hot) | loops bench, extracted | met |
+| where the detector's zero falls against fp | within 2% | -1.08 (ff_cold) to -1.48% (ss_cold); no figure at ff_hot, where the bench's transient operating point stopped | lag bench, extracted | open at ff_hot |
+| VCM DC resistance; loop margin | at most 125 kohm; at least 60 deg | 83.7 to 113.8 kohm; 89.4 to 89.7 deg | vcm bench, schematic | met |
+| VCM ripple in every mode | at most 0.1 mV | 0.067 (ff_cold) to 0.081 mV (ss_cold), worst mode AP | ripple bench, extracted | met |
+| start-up from supply ramps of 1 us and 1 ms | at most 500 us | 157 (ff_hot) to 195 us (ss_hot) | startup bench, extracted | met |
+| overload recovery, 300 mV step, LP, code 63 | within 1 mV at 300 us | at most 0.0014 mV (OUT) and 0.0045 mV (VCM, ss_cold) | overload bench, extracted | met |
+| DAC range: code 0, code 63 over nominal | at most 0.6; at least 1.7 | 0.508 to 0.538; 1.839 to 1.890 | dac bench, schematic | met |
+| detector residual offset; sign at +-0.5% of fp | at most 0.2 mV; right | 0.015 to 0.048 mV and right at tt, ss_hot, ff_cold, ff_hot; 0.288 mV and wrong at ss_cold | comparator bench, schematic | open at ss_cold |
+| detector under mismatch | 10 samples | residual 0.002 to 0.082 mV in the 5 samples that finish, sign wrong in 3 of them; 5 samples stop at switch edges | comparator bench, schematic | open |
 | drawn conveyor: DRC, LVS, X loop | zero errors, match, 60 deg | 0 errors, 165 devices match, 85.7 to 87.0 deg | `signoff run signoff/sbq_conveyor.toml`, extracted | SIGNOFF PASS |
 | logic bench; reset test | 0 failed checks; 0 unknown outputs | 0; 0 | logic bench, Icarus | met |
 | model fp against transistors | within 3% | not built | - | open |

@@ -530,3 +530,23 @@ and ss_hot but stopped at tt (475.0 us). Trapezoidal integration ran at all five
 0.015 mV and 8.59 nA off; ss_cold 0.288 mV with the wrong sign, 45.6 dB, 0.21 nA, 7.40 us
 (comparator bench, schematic, 2026-12-25). The bench now integrates by trap; the detector's
 offset and sign at ss_cold stay open (10.9).
+
+**10.11 The calibration on the drawn conveyor.** With the cal bench on the extraction (10.6) the
+held codes rose by two at tt (22 against 20 on the schematic) and the released low-pass reads a
+higher Qp: 0.767 at tt, 0.739 at ff_cold, 0.773 at ff_hot and ss_cold, and 0.8175 at ss_hot, over
+qp_cal's 0.813 (the schematic conveyor gave 0.68 to 0.73). fp after calibration stays within
+20.55 to 20.94 kHz at the five corners, and the worst mode error rises to 3.9 to 5.3 dB (iBP), the
+worst phase error to 36 to 42 degrees (LP at 4 fp); cal bench, CI run of 2026-12-25 from 15:09
+UTC. The extraction's wiring adds lag to the conveyors' mirror and node-B poles, and a lag on
+the way out to OUT reads as a higher Q (10.8). Not yet tried: a smaller C1/C2 at the same C1 C2
+(Qp goes as the square root of C1/C2, fp as one over the square root of C1 C2), about 10% for 5%
+of Qp, which would hold every corner under 0.78 if the lag stays as it is.
+
+**10.12 The lag bench at ff_hot.** With the typical code at 22 (10.11) the lag bench's transient
+operating point stopped at ff_hot ("timestep too small" at xdut.xbq.ma) in the CI run of
+2026-12-25, so cal_zero had no value there. With Newton, gmin and source stepping ahead of the
+transient (optran 1 1 1) gmin stepping found the point at ff_hot (cal_bias_pct -0.89%, fp
+20.19 kHz at code 22) and tt, ss_cold and ss_hot moved by at most 0.02 points, but at ff_cold the
+transient that follows the failed stepping stopped at node iref, so the change was not kept (lag
+bench, extracted conveyor, single-bench runs after that CI run). Open: an operating point that
+serves both fast corners, e.g. the reference sink of 10.3 in place of the bench's bare source.
