@@ -69,7 +69,7 @@ open are in signoff/pending with their reasons.
 | mode phase error, worst mode | at most 30 deg | 36.4 (ff_cold) to 42.3 deg (ss_hot), LP at 4 fp | cal bench, extracted | open |
 | supply current, worst mode, tt | at most 12 uA (stretch 6) | 10.55 uA (AP), 9.91 uA in LP | cal bench, extracted | met |
 | cycles from reset release to DONE | at most 32 | 21.7 | cal bench, extracted | met |
-| calibration with EN raised after the supply settled | same code within 1, at most 32 cycles (ss_hot, ff_cold) | CAL_LATE | cal_late bench, extracted | CAL_LATE_STATE |
+| calibration with EN raised after the supply settled | same code within 1, at most 32 cycles (ss_hot, ff_cold) | same code with EN late: 39 (ss_hot) and 13 (ff_cold), difference 0; 19.5 cycles at both | cal_late bench, extracted | met |
 | strobe margin before DEC is read | at least 3 us | 7.40 us (ss_cold) to 15.19 us (ff_hot) | comparator bench, schematic | met |
 | BR notch depth at the typical code | at least 20 dB | 21.7 (ff_cold) to 23.7 dB (ss_hot); 20.6 to 23.9 dB over 20 mismatch samples | br bench, extracted | met |
 | BR notch frequency | within 5% of fp | 11.9 (ss_hot) to 14.0% (ff_cold); +7.6 to +23.3% over 20 mismatch samples | br bench, extracted | open |
@@ -102,11 +102,14 @@ alone, on 2026-12-25), with the three conveyors from the drawn conveyor's extrac
 other cell from its schematic: OUT and the code during the search, then the AC response of each
 mode at the held code 20.
 
-CI time: the first cut's `.ci/run` took 1510 s (25 minutes) on a clean clone on 8 cores. This
-cut's `.ci/run` was started on a clean clone on 8 cores on 2026-12-25 at 08:46 UTC; the drawn
-conveyor's sign-off ended SIGNOFF PASS after about 5 minutes, and the whole IP's sign-off, whose
-calibration bench runs a transient and five released responses at five corners and ten samples,
-had not ended after 20 minutes when this table was written. A run on two cores has not been timed.
+CI time: `.ci/run` on a clean clone with ../shared beside it and HOME empty, on 8 cores, took
+5163 s (86 minutes) on 2026-12-25 from 15:09 UTC; the calibration bench's 15 runs (five corners,
+ten mismatch samples) and the two late-enable runs are most of it. It ended SIGNOFF PASS for the
+drawn conveyor and SIGNOFF FAIL for the whole IP, because qp_cal (0.8175 at ss_hot) and cal_zero
+(no value at ff_hot) failed without a pending row; both rows were added to signoff/pending after
+that run, and br_depth_mismatch and vcm_mismatch, met in it, were taken off. That corrected
+state has not had a whole CI run. A run on two cores has not been timed and would not fit in two
+hours.
 
 ## 3. Pins
 
