@@ -29,7 +29,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sbq import measure, post  # noqa: E402
-from sbq.nodes import node_voltages  # noqa: E402
+from sbq.nodes import node_voltages, write_nodeset  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -256,8 +256,7 @@ def main():
         log, nodes = operating_point(folder, code, mode, start)
         thresholds.append(threshold(log))
         figures[mode] = operating_figures(log, mode)
-        nodeset = folder / f"op_{mode}.nodeset"
-        nodeset.write_text("".join(f".nodeset {node} = {volts:.10g}\n" for node, volts in nodes.items()))
+        nodeset = write_nodeset(folder / f"op_{mode}.nodeset", nodes)
         log = response(folder, code, mode, nodeset)
         start = nodeset
         thresholds.append(threshold(log))

@@ -23,7 +23,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sbq import measure  # noqa: E402
-from sbq.nodes import node_voltages  # noqa: E402
+from sbq.nodes import node_voltages, write_nodeset  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -257,8 +257,7 @@ def released(folder, vdd, code, modes=tuple(measure.MODES)):
     for mode in modes:
         log, nodes = operating_point(folder, vdd, code, mode)
         thresholds.append(threshold(log))
-        nodeset = folder / f"op_{mode}.nodeset"
-        nodeset.write_text("".join(f".nodeset {node} = {volts:.10g}\n" for node, volts in nodes.items()))
+        nodeset = write_nodeset(folder / f"op_{mode}.nodeset", nodes)
         log = ngspice(folder, f"cal_ac_{mode}.sp", ac_deck(vdd, code, mode, nodeset))
         thresholds.append(threshold(log))
         idd[mode] = value(log, f"idd_{mode}_a")

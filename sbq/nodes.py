@@ -28,3 +28,9 @@ def node_voltages(path):
     if not voltages:
         raise RuntimeError(f"{path.name} holds no node voltage")
     return voltages
+
+
+def write_nodeset(path, voltages):
+    """VOLTAGES ({node: volts}) as .nodeset lines in PATH, for a deck to include; returns PATH."""
+    path.write_text("".join(f".nodeset {node} = {volts:.10g}\n" for node, volts in voltages.items()))
+    return path

@@ -24,3 +24,9 @@ def header(tmp_path, library):
 def test_mismatch_sample_is_read_from_the_header(tmp_path, monkeypatch, library, sample):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header(tmp_path, library)))
     assert cal.mismatch_sample() is sample
+
+
+def test_nodeset_lines_carry_each_voltage(tmp_path):
+    from sbq.nodes import write_nodeset
+    path = write_nodeset(tmp_path / "op_lp.nodeset", {"v(out)": 0.6, "v(xdut.xbq.v1)": -0.001})
+    assert path.read_text() == ".nodeset v(out) = 0.6\n.nodeset v(xdut.xbq.v1) = -0.001\n"
