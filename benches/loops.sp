@@ -7,12 +7,14 @@ shelfbiquad feedback loops other than the conveyor's X follower
 * feedback, each on its own cell. Every loop is read from its closed follower
 * as T = H/(1 - H).
 .include cells/sbq_comparator.spice
+.include benches/iref_sink.inc
 
 * supplies and reference
 vdd    vdd   0     {vdd}
 vcm    vcm   0     {vdd/2}
-iref   pbs   0     100n
-rref   pb    pbs   10k
+* the user's reference sink (its 10 kohm and pin load inside), at its set
+* current from time zero: a bare source pulled PB below ground at slow MOS
+xiref  pb    0     bench_iref_sink i0=100n
 xbias  pb    nba   nbk  vdd 0 sbq_bias
 
 * ---- the conveyor's own loops, on the conveyor itself ----------------------
@@ -111,7 +113,10 @@ echo "pm_b3_deg = $&pm"
 if pm < pm_min_deg
   let pm_min_deg = pm
 end
-alter @vcma[acmag] = 0
+* each AC sweep finds its own operating point: reset clears the last one, so
+* the transient start begins from zero again (at ss_cold the second start
+* from the first sweep's state stopped at the reference sink's diode)
+reset
 
 * detector CMFB: T = H/(1 - H) from the common mode in to the outputs' mean
 alter @vcmc[acmag] = 1
@@ -138,7 +143,7 @@ echo "pm_cm_hi_deg = $&pm"
 if pm < pm_min_deg
   let pm_min_deg = pm
 end
-alter @vcmc[acmag] = 0
+reset
 * VCM follower: T = H/(1 - H)
 alter @ivref[acmag] = 1
 ac dec 40 1 10meg

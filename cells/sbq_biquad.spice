@@ -38,13 +38,15 @@ xcc2  V1   VCM  VCM  V2   VCM  OUT  VCM  VCM NBA I2B NBA NBA NBA EN_B2B en2b VDD
 * chain on the 200 nA line for noise; Z2 at Bb3 = 1 returns X3's current
 xcc3  V2   VCM  VCM  OUT  VCM  VCM  VSS  VCM NBK I2C NBK NBK NBA VDD VSS EN_B3A en3b VDD VSS sbq_conveyor
 
-* C1 6.5 pF and C2 24.9 pF, with each conveyor's 1.2 pF CA on its Y1 node
+* C1 6.0 pF and C2 26.5 pF, with each conveyor's 1.2 pF CA on its Y1 node
 * (CC2's on V1, CC3's on V2). Butterworth asks C2 = 2 C1; the larger C2/C1
-* offsets the excess phase inside the loop (the OTA mirror poles and node B of
-* CC1 and CC2), which lifts Qp: lag bench, Qp 0.71 to 0.73 at tt. Twice the
-* first cut's C1 C2 with Ibias2 doubled keeps fp near the same code.
-xc1   V1   VSS  cap_cmim w=65.6u l=65.6u
-xc2   V2   VSS  cap_cmim w=128.8u l=128.8u
+* offsets the excess phase that lifts Qp: the OTA mirror poles and node B of
+* CC1 and CC2 inside the loop, and on the drawn conveyor's extraction the lag
+* of CC3 on the way out to OUT. C1/C2 is 11% under the schematic conveyor's
+* 6.5/24.9 pF, at the same C1 C2 so fp holds its code: Qp 0.74 to 0.82 on
+* the extraction came down by about 6% (design notes, section 10).
+xc1   V1   VSS  cap_cmim w=63.3u l=63.3u
+xc2   V2   VSS  cap_cmim w=132.9u l=132.9u
 
 * R_out = 2 RX3 = RX1 at nominal Ibias2 (0.5 Mohm, 306 squares); kept narrow
 * so that its own capacitance adds little to OUT

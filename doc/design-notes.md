@@ -550,3 +550,17 @@ transient (optran 1 1 1) gmin stepping found the point at ff_hot (cal_bias_pct -
 transient that follows the failed stepping stopped at node iref, so the change was not kept (lag
 bench, extracted conveyor, single-bench runs after that CI run). Open: an operating point that
 serves both fast corners, e.g. the reference sink of 10.3 in place of the bench's bare source.
+
+## 11. Fourth cut: the regressions of the drawn conveyor
+
+**11.1 Qp on the drawn conveyor (qp_cal).** 10.11's proposal, made: C1 63.3 x 63.3 um (6.02
+pF) and C2 132.9 x 132.9 um (26.5 pF) in place of 65.6 and 128.8 um (6.47 and 24.9 pF), so that
+C1/C2 with the conveyors' 1.2 pF Y1 capacitance and the wire loads falls 11% at the same C1 C2.
+Lag bench at the typical code 22, extracted conveyor, 2026-12-25 after the CI run: Qp 0.716 at
+tt (0.768 before), 0.720 at ss_cold, 0.700 at ss_hot, fp 20.49 kHz at tt (20.62), cal_zero
+-1.09% at tt, -1.45% at ss_cold, -1.09% at ss_hot (-1.13, -1.48, -1.12 before); at ss_hot's
+calibrated code 39 Qp 0.760 and at ff_cold's code 13 Qp 0.691. The cal bench at ss_hot (single
+run, extracted conveyor) held code 39 as before, with fp 20.768 kHz (20.94), Qp 0.7596 (0.8175),
+worst mode error 5.24 dB, worst phase error 40.9 degrees, idd 10.99 uA. The cost is the notch:
+br at tt reads +14.4% (+12.9% before) with depth 23.2 dB (22.9), since a lower Qp widens the gap
+between the low-pass fp and the band-reject zero that CC2's and CC3's lag opens (10.8).
