@@ -564,3 +564,15 @@ run, extracted conveyor) held code 39 as before, with fp 20.768 kHz (20.94), Qp 
 worst mode error 5.24 dB, worst phase error 40.9 degrees, idd 10.99 uA. The cost is the notch:
 br at tt reads +14.4% (+12.9% before) with depth 23.2 dB (22.9), since a lower Qp widens the gap
 between the low-pass fp and the band-reject zero that CC2's and CC3's lag opens (10.8).
+
+**11.2 The loops bench at slow MOS.** The loops bench had no operating point at the crossings X1
+and X4 (doc/crossings.md, 4.2): its transient start stopped with "timestep too small". Its
+reference was a bare 100 nA source behind 10 kohm. With the user's reference sink of 10.3 at its
+set current from time zero (i0 = 100n) the bench ran at all four crossings (2026-12-25, 18:14 to
+18:20 UTC, extracted conveyor): least margin 66.8 deg at X1, 67.9 at X2, 68.6 at X3, 63.5 at X4.
+At ss_cold the first sweep then ran but the second sweep's operating point stopped at the sink's
+diode node, because ngspice started that transient from the first sweep's state; with optran 0 0
+0 (no Newton, gmin or source stepping) the first start stopped there too. A reset before each
+later sweep makes each start from zero as the first does: ss_cold 68.31 deg and tt 67.90 deg, as
+in the CI run of 2026-12-25 (68.34 and 67.93), ss_hot 72.16, ff_cold 61.76, ff_hot 61.54 deg
+(loops bench, extracted conveyor, single runs).
