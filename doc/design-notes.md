@@ -574,5 +574,5 @@ At ss_cold the first sweep then ran but the second sweep's operating point stopp
 diode node, because ngspice started that transient from the first sweep's state; with optran 0 0
 0 (no Newton, gmin or source stepping) the first start stopped there too. A reset before each
 later sweep makes each start from zero as the first does: ss_cold 68.31 deg and tt 67.90 deg, as
-in the CI run of 2026-12-25 (68.34 and 67.93), ss_hot 72.16, ff_cold 61.76, ff_hot 61.54 deg
-(loops bench, extracted conveyor, single runs).
+in the CI run of 2026-12-25 (68.34 and 67.93); before the reset was added, ss_hot read 72.16,
+ff_cold 61.76 and ff_hot 61.54 deg (loops bench, extracted conveyor, single runs).
