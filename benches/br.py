@@ -19,21 +19,20 @@ The figures of the operating point are BR's. fp and Qp are fitted from the LP re
 notch is read from BR (sbq.post).
 """
 
-import math
 import os
 import re
-import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sbq import measure, post  # noqa: E402
+from sbq import measure, post, runner  # noqa: E402
 from sbq.nodes import node_voltages, write_nodeset  # noqa: E402
+from sbq.runner import threshold, value  # noqa: E402
+from sbq.typical import typical_code  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 # Levels above the leaf cells; the conveyor comes from $SIGNOFF_NETLIST, drawn and extracted
 LEVELS = ["sbq_biquad", "sbq_comparator", "sbq_analog"]
 DRAWN = "sbq_conveyor"
@@ -75,20 +74,8 @@ SWEEPS = {"br": "dec 1000 1k 100k", "lp": "dec 50 500 125k"}
 MODES = {"br": measure.MODES["br"], "lp": measure.MODES["lp"]}
 
 
-def typical_code():
-    text = (ROOT / "benches" / "typical_code.inc").read_text()
-    match = re.search(r"^\.param\s+typical_code\s*=\s*(\d+)\s*$", text, re.M)
-    if not match:
-        raise RuntimeError("benches/typical_code.inc holds no typical_code")
-    return int(match.group(1))
-
-
-def spiceinit(folder):
-    kit = KIT / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi '{kit / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+# A run of this bench: half an hour at most, and a stalled transient is an error (sbq.runner)
+ngspice = partial(runner.ngspice, timeout=1800)
 
 
 def netlist_holds_drawn(path):
@@ -102,10 +89,7 @@ def deck(mode, code, nodeset=None):
     """sbq_analog in MODE at CODE, with START as .nodeset (default: mid-supply)."""
     b1a, b2b, b3a = MODES[mode]
     start = nodeset if nodeset is not None else ROOT / "benches" / "operating_point.inc"
-    includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-                f".include {STDCELLS}"]
-    includes += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in LEVELS]
-    return "\n".join(["shelfbiquad band-reject at the typical calibrated code", *includes]) + f"""
+    return "\n".join(["shelfbiquad band-reject at the typical calibrated code", *runner.includes(LEVELS)]) + f"""
 
 .include {ROOT / 'benches' / 'static_pins.inc'}
 .include {ROOT / 'benches' / 'iref_sink.inc'}
@@ -178,35 +162,6 @@ wrdata br_{mode}.dat re(v(out)) im(v(out))
 """
 
 
-def ngspice(folder, name, text):
-    (folder / name).write_text(text)
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = result.stdout + result.stderr
-    (folder / (name + ".log")).write_text(log)
-    errors = re.findall(r"^(?:Error|.*fatal|.*Timestep too small).*$", log, re.M | re.I)
-    if result.returncode != 0 or errors:
-        first = errors[0].strip() if errors else f"exit {result.returncode}"
-        raise RuntimeError(f"{name}: {first}; see {folder / (name + '.log')}")
-    return log
-
-
-def value(log, name):
-    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-    if not match:
-        raise RuntimeError(f"the run printed no {name}")
-    number = float(match.group(1))
-    if not math.isfinite(number):
-        raise RuntimeError(f"the run printed {name} = {match.group(1)}")
-    return number
-
-
-def threshold(log):
-    match = re.search(r"\[delvto\]\s*=\s*(\S+)", log)
-    if not match:
-        raise RuntimeError("the run printed no threshold of the probe device")
-    return float(match.group(1))
-
-
 NODES = ("v1_err_mv", "v2_err_mv", "out_err_mv")
 
 
@@ -248,7 +203,7 @@ def response(folder, code, mode, nodeset):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist_holds_drawn(os.environ["SIGNOFF_NETLIST"])
-    spiceinit(folder)
+    runner.spiceinit(folder)
     code = typical_code()
 
     thresholds, figures, start = [], {}, None

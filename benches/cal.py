@@ -18,16 +18,17 @@ import os
 import re
 import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sbq import measure  # noqa: E402
+from sbq import measure, runner  # noqa: E402
 from sbq.nodes import node_voltages, write_nodeset  # noqa: E402
+from sbq.runner import reversals, threshold, value  # noqa: E402
+from sbq.typical import typical_code  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 # The conveyor comes from $SIGNOFF_NETLIST (the bench's cell list names it, so it is the drawn
 # conveyor's extraction); the levels above it are the project's own netlists.
 LEVELS = ["sbq_biquad", "sbq_comparator", "sbq_digital", "sbq_analog", "sbq_top"]
@@ -54,31 +55,18 @@ TOLERANCES = "method=gear reltol={reltol:g} abstol=1e-13 chgtol=1e-16"
 PROBE = "xbq.xna.nsg13_lv_nmos"
 
 
-def typical_code(name="typical_code"):
-    """A constant of benches/typical_code.inc: the code calibration holds at tt, 27 or 70 C."""
-    text = (ROOT / "benches" / "typical_code.inc").read_text()
-    match = re.search(rf"^\.param\s+{name}\s*=\s*(\d+)\s*$", text, re.M)
-    if not match:
-        raise RuntimeError(f"benches/typical_code.inc holds no {name}")
-    return int(match.group(1))
+# XSPICE lowers trtol to 1 in a deck with 'A' devices (the logic's d_cosim) unless xtrtol is
+# set; 7 is ngspice's own default. At tt it held the same code with DONE at the same instant as
+# trtol 1, with 28,000 time points in place of 35,000.
+SPICEINIT = ("set xtrtol=7",)
 
-
-def spiceinit(folder):
-    kit = KIT / "libs.tech" / "ngspice" / "osdi"
-    # XSPICE lowers trtol to 1 in a deck with 'A' devices (the logic's d_cosim) unless xtrtol is
-    # set; 7 is ngspice's own default. At tt it held the same code with DONE at the same instant
-    # as trtol 1, with 28,000 time points in place of 35,000.
-    lines = ["set num_threads=1", "set xtrtol=7", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi '{kit / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+# A run of this bench: an hour at most; a stalled transient is read from the log by calibrate(),
+# and the Icarus shim's time reversals are counted (sbq.runner), not errors
+ngspice = partial(runner.ngspice, timeout=3600, stall=False, forgiven=runner.REVERSAL)
 
 
 def head(title, reltol=RELTOL):
-    includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-                f".include {STDCELLS}"]
-    includes += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in LEVELS]
-    return "\n".join([title, *includes, f".option {TOLERANCES.format(reltol=reltol)}", ""])
+    return "\n".join([title, *runner.includes(LEVELS), f".option {TOLERANCES.format(reltol=reltol)}", ""])
 
 
 def supplies(vdd, ramp):
@@ -267,43 +255,6 @@ def released(folder, vdd, code, modes=tuple(measure.MODES)):
     return idd, responses, thresholds[0]
 
 
-def ngspice(folder, name, text):
-    (folder / name).write_text(text)
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=3600)
-    log = result.stdout + result.stderr
-    (folder / (name + ".log")).write_text(log)
-    # The Icarus shim of d_cosim reports "time reversal" when the analog solver rejects a
-    # step after the logic has advanced to its end. The logic acts only on CLK's falling
-    # edges and reads DEC there, so such a step (nanoseconds) cannot move a decision; each
-    # is counted and printed, and every other error still fails the run.
-    errors = [line for line in re.findall(r"^(?:Error|.*fatal).*$", log, re.M | re.I)
-              if not REVERSAL.match(line)]
-    if result.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
-    return log
-
-
-REVERSAL = re.compile(r"^Error: time reversal \([^)]*\) in Icarus Shim VPI!$")
-
-
-def reversals(log):
-    return sum(1 for line in log.splitlines() if REVERSAL.match(line))
-
-
-def value(log, name):
-    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-    if not match:
-        raise RuntimeError(f"the run printed no {name}")
-    return float(match.group(1))
-
-
-def threshold(log):
-    match = re.search(r"\[delvto\]\s*=\s*(\S+)", log)
-    if not match:
-        raise RuntimeError("the run printed no threshold of the probe device")
-    return float(match.group(1))
-
-
 def calibrate(folder, vdd, name, reltol=RELTOL, en_at=None):
     """Runs one calibration transient: (held code, cycles from enable to DONE, threshold, reversals)."""
     try:
@@ -357,7 +308,7 @@ def main(argv):
     options = arguments(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    spiceinit(folder)
+    runner.spiceinit(folder, SPICEINIT)
     subprocess.run(["iverilog", "-g2012", "-s", "sbq_cal_cosim", "-o", str(folder / "sbq_cal.vvp"),
                     str(ROOT / "rtl" / "sbq_cal_cosim.sv"), str(ROOT / "rtl" / "sbq_cal.sv")], check=True)
     if options.late:

@@ -119,12 +119,6 @@ def test_missing_or_unread_figure_fails(text):
         br.operating_figures(text, "br")
 
 
-def test_threshold_must_be_printed():
-    assert br.threshold("@n.xdut.xbq.xna.nsg13_lv_nmos[delvto] = 1.5e-03") == pytest.approx(1.5e-3)
-    with pytest.raises(RuntimeError):
-        br.threshold("no probe here")
-
-
 def test_netlist_without_the_drawn_conveyor_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(".subckt sbq_ota INP INN OUTP OUTN NB EN ENB VDD VSS\n.ends\n")
