@@ -576,3 +576,19 @@ diode node, because ngspice started that transient from the first sweep's state;
 later sweep makes each start from zero as the first does: ss_cold 68.31 deg and tt 67.90 deg, as
 in the CI run of 2026-12-25 (68.34 and 67.93); before the reset was added, ss_hot read 72.16,
 ff_cold 61.76 and ff_hot 61.54 deg (loops bench, extracted conveyor, single runs).
+
+**11.3 The lag bench's operating point at ff_hot (10.12 closed).** Both reference inputs of the
+lag bench (IREF of the filter and IREF2 of the detector's path) now come from the reference sink
+of 10.3 at its set current, with 1e12 ohm from every node to ground (rshunt, as the br bench and
+the cal bench's released decks have it, for the off comparator's and lag replica's nodes that
+only leakage holds), and both operating points use Newton, gmin and source stepping ahead of the
+400 us transient (optran 1 1 1). Tried first, on the iBP operating point alone: the sinks with
+the transient alone ran over 10 minutes of CPU at both fast corners (75 s for the old deck) and
+were stopped; with stepping, ff_hot was found by gmin stepping but at ff_cold the transient after
+the failed stepping stopped at the sink's own diode node with NaN there; a 1 us supply ramp in
+the transient stopped at that node at ff_cold and at xdut.xbq.ma at ff_hot. With rshunt the
+transient found ff_cold (121 s) and gmin stepping ff_hot. Lag bench, extracted conveyor, code
+22, C1 and C2 of the third cut (2026-12-25): cal_bias_pct -1.115% at tt, -1.432 ss_cold, -1.100
+ss_hot, -1.111 ff_cold, -0.863% at ff_hot (fp 20.33 kHz, Qp 0.769), against -1.131, -1.475,
+-1.116 and -1.084% and no value in the CI run. What first produced the NaN without rshunt was
+not traced.
