@@ -6,10 +6,10 @@
 * than iBP (CC3, outside the filter loop), and that conveyor lags about
 * 5 degrees at 20 kHz, mostly from its node B pole gm4/CB (design notes,
 * section 2). Uncorrected, the calibration's zero lies that lag over 2 Qp
-* above fp: +6.8% at tt (lag bench). This cell lags OUT by the same physics
+* above fp: +2.4% at tt (lag bench). This cell lags OUT by the same physics
 * before the detector samples it: a unity follower of sbq_ota on CC3's B
 * line (NBK) with a MIM load, so its pole gm/C tracks gm4/CB over process,
-* supply and temperature, and the detector's zero falls back onto fp.
+* supply and temperature, and the detector's zero falls back near fp.
 * It runs only while the detector does (EN = CMP_EN).
 
 .subckt sbq_lagrep IN OUT NB EN VDD VSS
@@ -21,8 +21,17 @@ xen_p  enb   EN    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.5u  ng=1 as=0.20p ad=0.20p
 * unity follower: OUTP on INN; the unused OUTN goes to VSS
 xf     IN    f     f     VSS  NB   EN    enb   VDD VSS sbq_ota
 
-* pole gm/CR: CR sized on the lag bench so that the detector's zero meets fp at tt
-xcr    f     VSS   cap_cmim w=21u l=21u
+* pole gm/CR. The detector's zero in the running circuit lies below the AC
+* one of the lag bench, which sees the detector as it samples (CLK low). While
+* the detector auto-zeroes, its 300 fF coupling capacitor hangs on this cell's
+* output with its other plate held at the preamp's virtual ground; from t1 to
+* t2 it is in series with the floating gate (about 65 fF). Through xrs and
+* the follower's 1/gm the sample at t1 thus lags more than the one at t2:
+* 0.40 mV below the lagged copy of OUT at tt, 1.4 deg at t1, 0.7 deg of mean
+* lag, about half a code. With 21 x 21 um (0.66 pF) the search held fp 2.7 to
+* 4.7% high at every corner; 7.5 x 7.5 um leaves room for that lag and for
+* OUT's own lag in the transient (0.6 deg over AC at tt, code 22).
+xcr    f     VSS   cap_cmim w=7.5u l=7.5u
 
 * The detector samples its VCM side through a replica of R_out and the 50 fF
 * load; this side gets the same source network, so switch charge splits alike.
