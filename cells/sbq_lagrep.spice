@@ -30,7 +30,8 @@ xf     IN    f     f     VSS  NB   EN    enb   VDD VSS sbq_ota
 * 0.40 mV below the lagged copy of OUT at tt, 1.4 deg at t1, 0.7 deg of mean
 * lag, about half a code. With 21 x 21 um (0.66 pF) the search held fp 2.7 to
 * 4.7% high at every corner; 7.5 x 7.5 um leaves room for that lag and for
-* OUT's own lag in the transient (0.6 deg over AC at tt, code 22).
+* OUT's own lag under the 15 mV excitation (0.56 deg over AC at tt, code 22;
+* at 3 mV it meets AC).
 xcr    f     VSS   cap_cmim w=7.5u l=7.5u
 
 * The detector samples its VCM side through a replica of R_out and the 50 fF
