@@ -592,3 +592,34 @@ transient found ff_cold (121 s) and gmin stepping ff_hot. Lag bench, extracted c
 ss_hot, -1.111 ff_cold, -0.863% at ff_hot (fp 20.33 kHz, Qp 0.769), against -1.131, -1.475,
 -1.116 and -1.084% and no value in the CI run. What first produced the NaN without rshunt was
 not traced.
+
+**11.4 Where the calibration puts fp.** After calibration fp sat 2.7 to 4.7% above 20 kHz at
+every corner (CI run of 2026-12-25: 20.55 to 20.94 kHz), about one code beyond the lag bench's
+AC prediction (zero 1.1 to 1.5% under fp, so fp near 20.2 kHz). Traced in a copy of the cal
+bench's transient at tt with the detector's nodes saved (same header and cells as that CI run;
+held code 22 as there). At each trial's second cycle, the preamp's gate difference at the strobe
+less its auto-zero value is 0.707 times the difference of the detector's input between t1 and t2,
+less 0.18 mV, at all six trials, so the detector compares what its input does. Ruled out: the
+sample instants (auto-zero opens 2.5 ns after CLK falls, the sample switch 1.7 ns after it
+rises), the filter's settling after a code step (the second cycle within 0.01 mV of the steady
+value), and the detector's own offset (0.25 mV at its input, which pulls fp down by a third of a
+code). Found:
+- The auto-zero load on the lag replica. From t1 to t2 the replica's output is OUT delayed by
+  358 ns (2.58 deg at 20 kHz), the lag bench's AC figure, which is taken with CLK low. During
+  auto-zero the 300 fF coupling capacitor hangs on the replica's output with its other plate at
+  the preamp's virtual ground, while from t1 to t2 it is in series with the floating gate (about
+  65 fF). Through the replica's 153 um rhigh and the follower's 1/gm the replica's output sits
+  0.40 mV under the lagged OUT for the last 3 us before t1: 1.4 deg more lag at t1, 0.7 deg on
+  the mean of the two samples, about half a code.
+- OUT's own lag under the 15 mV excitation. With the code held at 22 and the detector running,
+  OUT's phase at 20 kHz is -177.26 deg at 15 mV and -176.70 deg at 3 mV, against -176.63 deg by
+  AC: the weak-inversion conveyors compress at 15 mV, 0.56 deg, another half code.
+Together with the detector's offset that is +0.66 code against about +0.96 observed. The repair
+kept is a compensation, not a removal: the replica's capacitor is 7.5 x 7.5 um in place of
+21 x 21 um, so that its smaller lag leaves room for both (the auto-zero load is still there;
+removing it needs the detector's switching, or a matching load switched on CLK, with a lower
+source impedance on both sides). Lag bench: cal_zero +0.79% at tt, +0.53 ss_cold, +0.91 ss_hot,
++0.72% ff_cold (lag_rep 1.19 deg at tt). Cal bench with C1 and C2 of the third cut: tt code 21,
+fp 20.258 kHz, Qp 0.762, idd 10.51 uA; ss_hot code 37, fp 20.432 kHz, Qp 0.810 (single runs,
+extracted conveyor, 2026-12-25). The lag bench would predict the running zero if it took the
+mean of the replica's response with CLK low and high; it does not yet.
