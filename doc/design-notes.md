@@ -623,3 +623,38 @@ source impedance on both sides). Lag bench: cal_zero +0.79% at tt, +0.53 ss_cold
 fp 20.258 kHz, Qp 0.762, idd 10.51 uA; ss_hot code 37, fp 20.432 kHz, Qp 0.810 (single runs,
 extracted conveyor, 2026-12-25). The lag bench would predict the running zero if it took the
 mean of the replica's response with CLK low and high; it does not yet.
+
+**11.5 The detector at ss_cold: ten more attempts, none kept.** Comparator bench (trapezoidal
+integration, schematic detector, 2026-12-25) on trial copies of sbq_comparator; what 10.9 left.
+Traced in saved waveforms at ss_cold: the strobe comes 17.6 us after t2 (13.7 at tt), so auto-zero
+gets only 4.1 us. It starts from a -40 mV gate difference left by the decision and rings with a
+period near 2 us behind the two 0.3/0.13 transmission gates of the auto-zero switch (419 kohm
+each at ss_cold, 27 kohm at tt), still 1.1 mV off at t1. The 0.3 um sample switch (419 kohm)
+with the coupling capacitor behind it delays the sampled input by about 0.13 us, which reads as
+0.2 mV. Attempts, all at ss_cold unless named:
+1. Sample switches 0.6 um with 0.3 um dummies: the transient stopped at 325 us (node vcm).
+2. Auto-zero switch 1.2 um on the output side, 0.6 um on the gate side: 0.188 mV, but DEC wrong
+   in two cycles; at ss_hot DEC wrong with -28 mV at the strobe.
+3. 2 with 0.6 um sample switches: 0.0099 mV, DEC wrong in one cycle, stopped at 517.6 us;
+   under mismatch at tt 0.002 to 0.385 mV, 4 of 9 samples over 0.2 mV.
+4. 3 with the latch clocked by strobe and not rel: stopped at 270.8 us.
+5. 3 with 10 fF on the latch's held nodes: stopped at 225.0 us.
+6. 4 and 5 together: 0.0126 mV and the sign right at ss_cold, but DEC wrong in two cycles at tt;
+   the calibration transient at ss_cold stopped at its first t2 edge.
+7. 6 with the latch reset before rel: stopped at 125.0 us.
+8. 6 with 0.3 um sample switches: the calibration reaches DONE (code 22), but the bench stopped
+   at 475 us at ss_cold and the sign was wrong at tt.
+9. The strobe earlier (the strobe delay's capacitor 9.6 um square in place of 11.5 um), so
+   auto-zero gets 9.4 us: 0.156 mV (0.288), az_move 0.43 mV (8.28), margin 12.52 us, sign wrong.
+10. 9 with the sample switches' NMOS 0.6 um (0.3 um NMOS dummies, PMOS 0.3 um; 204 kohm at
+   ss_cold): residual 0.0014 to 0.035 mV at all five corners (0.0319 at ss_cold), the
+   calibration transient at ss_cold reaches DONE with code 22; but DEC is wrong in one cycle
+   at ss_cold, ss_hot and ff_hot, the ss_cold run stopped at 570 us, and under mismatch 5 of 10
+   samples stopped, the residual reached 0.251 mV and the sign was right in 2 of 5.
+In every wrong cycle examined, the preamp's output at the strobe had the right sign by 31 to 46
+mV, and the latch's held nodes and the SR latch swapped within one solver step (1.6 to 4.5 ns)
+at the start of the rel edge, with the latch's first-stage nodes at 0 V; plain capacitors in
+place of the MIMs and gear integration did not remove it. Wider switches also release more
+channel charge onto the floating gates, which sets the residual under mismatch. Every stop of
+the bench named its node vcm (an ideal source, 10 kohm and a MIM); a plain 0.94 pF there let
+most runs through.
