@@ -70,8 +70,12 @@ xck_n  clkg   clkgb  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05
 xck_p  clkg   clkgb  VDD  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * ---- strobe delay after the rising edge ------------------------------------
-* 6 nA (quarter unit) into 200 fF crosses mid-supply about 14 us after t2,
-* long enough for the preamp to recover from the swing between t1 and t2.
+* 6 nA (quarter unit) into 140 fF crosses mid-supply about 10 us after t2
+* (12.5 us at ss_cold, 7 us at ff). The equaliser holds the preamp outputs
+* together from t1 to t2, so the strobe need not wait for a recovery; the time
+* left before t1 is auto-zero's, which at ss_cold rings for several us behind
+* its 0.3 um switches (about 420 kohm each). With 200 fF here auto-zero got
+* 4.1 us at ss_cold and left 0.29 mV of residual offset.
 * Resets are minimum devices: the low-threshold NMOS leaks per micron of width
 * and least at minimum length (about 1 nA/um at ff, 70 C; 7 nA/um at 0.5 um),
 * and a 0.5 um reset took the whole 6 nA at ff_hot. The slow crossing is
@@ -80,7 +84,7 @@ xck_p  clkg   clkgb  VDD  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10
 xd1i   d1i    PB     VDD  VDD sg13_lv_pmos w=0.5u  l=8u    ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd1s   nd1    clkgb  d1i  VDD sg13_lv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd1r   nd1    clkgb  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xcd1   nd1    VSS    cap_cmim w=11.5u l=11.5u
+xcd1   nd1    VSS    cap_cmim w=9.6u l=9.6u
 * slow ramp: long devices limit the crowbar current
 xd1a_n nd1b   nd1    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xd1a_p nd1b   nd1    VDD  VDD sg13_lv_pmos w=0.3u  l=2u    ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
@@ -140,14 +144,19 @@ xsmp_p smp    smpb   VDD  VDD sg13_lv_pmos w=0.3u  l=0.5u  ng=1 as=0.10p ad=0.10
 * is also sbq_lagrep's source network ahead of IN.
 xrrep  VCM    rep    VSS  rhigh w=0.5u l=153u
 xcrep  rep    VSS    cap_cmim w=5.77u l=5.77u
-xss_pn IN     smp    ap   VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* Sample gates: NMOS 0.6 um, PMOS 0.3 um, 204 kohm at ss_cold at mid-supply
+* (419 kohm with both 0.3 um). With Cc behind it the 0.3/0.3 gate lagged the
+* sampled input by about 0.13 us at ss_cold, and IN's slope at t1 and t2 made
+* that about 0.2 mV of offset. Only the NMOS is widened, so only its channel
+* charge doubles; its dummy is half its width, as the PMOS's is.
+xss_pn IN     smp    ap   VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 xss_pp IN     smpb   ap   VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xsd_pn ap     smpb   ap   VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xsd_pn ap     smpb   ap   VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xsd_pp ap     smp    ap   VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xccp   ap     gp     cap_cmim w=14u l=14u
-xss_nn rep    smp    an   VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xss_nn rep    smp    an   VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
 xss_np rep    smpb   an   VDD sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xsd_nn an     smpb   an   VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xsd_nn an     smpb   an   VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xsd_np an     smp    an   VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xccn   an     gn     cap_cmim w=14u l=14u
 xchp   gp     VSS    cap_cmim w=7u l=7u
@@ -179,7 +188,7 @@ xad_np gn     az     gn   VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05
 * The preamp is the IP's one amplifier cell. Its mirrors (6 um2, L = 10 um)
 * put poles near 0.4-1 MHz; in auto-zero the outputs' 75 fF, Cc and the latch
 * keep the unity-gain loop below them, and the gate difference settles to
-* 0.004 mV in the last 2 us of the 8 us auto-zero phase (tt).
+* 0.004 mV in the last 2 us of the 12 us auto-zero phase (tt).
 xpt1   pt1    PB     VDD  VDD sg13_lv_pmos w=2u   l=8u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpt2   pt2    PB     VDD  VDD sg13_lv_pmos w=2u   l=8u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpt3   pt3    PB     VDD  VDD sg13_lv_pmos w=2u   l=8u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
