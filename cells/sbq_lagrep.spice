@@ -32,7 +32,7 @@ xf     IN    f     f     VSS  NB   EN    enb   VDD VSS sbq_ota
 * 4.7% high at every corner; 7.5 x 7.5 um leaves room for that lag and for
 * OUT's own lag under the 15 mV excitation (0.56 deg over AC at tt, code 22;
 * at 3 mV it meets AC).
-xcr    f     VSS   cap_cmim w=7.5u l=7.5u
+xcr    f     VSS   cap_cmim w=14u l=14u
 
 * The detector samples its VCM side through a replica of R_out and the 50 fF
 * load; this side gets the same source network, so switch charge splits alike.

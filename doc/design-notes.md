@@ -658,3 +658,37 @@ place of the MIMs and gear integration did not remove it. Wider switches also re
 channel charge onto the floating gates, which sets the residual under mismatch. Every stop of
 the bench named its node vcm (an ideal source, 10 kohm and a MIM); a plain 0.94 pF there let
 most runs through.
+
+**11.6 The detector's wrong decisions were the solver's; the ss_cold repair.** In every wrong
+cycle of 11.5 the held decision of the dynamic latch jumped to its other state within one solver
+step at the start of a rel edge. In saved waveforms of attempt 10 at tt, the -2 mV decision
+(vod -342 mV at its strobe) reversed within one 4.2 ns step right after a 20 ns step, as rel
+began to rise. In that step lp went from 0 to 1.17 V and ln from 1.2 to 0.01 V, and the latch's
+device currents went from at most 9 nA to 6.6 uA. Yet nothing that can drive the latch moved:
+its first-stage nodes stayed at 0 V, its inputs moved by under 0.3 mV and its supply held, and
+moving 1.2 V on a few fF in 4 ns needs microamps that no device carried at the start of the
+step. The same was found at ss_hot. With a 5 ns maximum step the same decks made every decision
+follow the preamp's output at its strobe, at tt and ss_hot (12 strobes each). So these swaps
+were ngspice landing on the bistable latch's other state, not a flip of the circuit.
+
+The comparator bench now has a 4 ns maximum step. With 5 ns, attempt 10 stopped at ss_cold at a
+t1 edge (node vcm); 4 ns ran through. It costs 3.9 times the run time (295 s at tt). With the 5 ns
+step the unchanged cell still reads the wrong sign at ss_cold (0.134 mV): there the preamp's own
+output has the wrong sign in two cycles, from the auto-zero ringing of 11.5, a real failure.
+
+Kept: attempt 10, that is, the strobe-delay capacitor 9.6 um square (auto-zero at ss_cold 9.4
+us in place of 4.1) and the sample switches' NMOS 0.6 um with 0.3 um NMOS dummies. Comparator
+bench, 4 ns, schematic, 2026-12-25:
+
+| corner | residual | sign | gain | off | strobe margin |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.0352 mV | right | 45.41 dB | 0.79 nA | 15.27 us |
+| ss_cold | 0.0316 mV | right | 45.69 dB | 0.21 nA | 12.52 us |
+| ss_hot | 0.0038 mV | right | 43.99 dB | 0.39 nA | 13.16 us |
+| ff_cold | 0.0181 mV | right | 45.96 dB | 2.65 nA | 17.84 us |
+| ff_hot | 0.0176 mV | right | 44.20 dB | 8.60 nA | 17.98 us |
+
+The calibration transient at ss_cold on this cell (with the third cut's C1, C2 and lag replica)
+reached DONE with code 22. All 18 of its decisions followed the sign of the preamp's output at
+their strobe (7.3 to 774 mV), with steps of 31 to 200 ns near the rel edges. The cal bench keeps
+its own step.
