@@ -28,10 +28,12 @@ xf     IN    f     f     VSS  NB   EN    enb   VDD VSS sbq_ota
 * t2 it is in series with the floating gate (about 65 fF). Through xrs and
 * the follower's 1/gm the sample at t1 thus lags more than the one at t2:
 * 0.40 mV below the lagged copy of OUT at tt, 1.4 deg at t1, 0.7 deg of mean
-* lag, about half a code. With 21 x 21 um (0.66 pF) the search held fp 2.7 to
-* 4.7% high at every corner; 7.5 x 7.5 um leaves room for that lag and for
-* OUT's own lag under the 15 mV excitation (0.56 deg over AC at tt, code 22;
-* at 3 mV it meets AC).
+* lag, about half a code; OUT's own lag under the 15 mV excitation adds 0.56
+* deg over AC at tt (code 22; at 3 mV it meets AC). With 21 x 21 um (0.66 pF)
+* the search held fp 2.7 to 4.7% high at every corner. 7.5 x 7.5 um left room
+* for both lags (fp 20.26 kHz at tt) but stopped the calibration transient at
+* ss_cold at a clock edge; 14 x 14 um (0.29 pF) leaves room for about half
+* (design notes, section 11).
 xcr    f     VSS   cap_cmim w=14u l=14u
 
 * The detector samples its VCM side through a replica of R_out and the 50 fF
