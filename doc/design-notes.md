@@ -692,3 +692,38 @@ The calibration transient at ss_cold on this cell (with the third cut's C1, C2 a
 reached DONE with code 22. All 18 of its decisions followed the sign of the preamp's output at
 their strobe (7.3 to 774 mV), with steps of 31 to 200 ns near the rel edges. The cal bench keeps
 its own step.
+
+**11.7 The lag replica's capacitor and the fourth cut's calibration.** With the replica's
+capacitor at 7.5 um square (11.4) the calibration transient at ss_cold stopped at 249.99 us, the
+first t2 clock edge ("timestep too small", cause unrecorded; the same instant stopped attempt 6
+of 11.5). It was found by copies of that run's deck at ss_cold (2026-12-25, 19:45 to 20:10 UTC):
+- C1/C2 of 11.1 with the replica at 21 um: DONE, code 23.
+- The third cut's C1 and C2 with the replica at 7.5 um: stopped at 249.99 us, so the replica
+  was the change that stopped the run.
+- 7.5 um with XSPICE's own trtol (1 in place of 7) ran past that edge, and so did 7.5 um with a
+  50 ns maximum step; both were stopped unfinished, 1.3 to 1.5 times slower.
+- 14 um square: DONE, code 22.
+The stop is numerical, and it moves with any change of the circuit, as the comparator bench's
+stops do (11.5). The replica is now 14 um square (0.29 pF), which leaves room for about half of
+the lag of 11.4. The cal bench keeps xtrtol = 7 and its own step.
+
+Cal bench, extracted conveyor, single runs of 2026-12-25 from 20:00 UTC (commit 1d6cc8a's
+cells, the detector of 11.6):
+
+| corner | code | fp | Qp | worst mode error | worst phase error | idd |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 22 | 20.503 kHz | 0.716 | 4.30 dB | 37.3 deg | 10.55 uA |
+| tt at 70 C | 30 | 20.297 kHz | 0.735 | 4.49 dB | 39.1 deg | 11.02 uA |
+| ss_cold | 22 | 20.727 kHz | 0.719 | 4.41 dB | 37.3 deg | 10.17 uA |
+| ss_hot | 38 | 20.526 kHz | 0.758 | 5.17 dB | 40.5 deg | 10.95 uA |
+| ff_cold | 12 | 20.186 kHz | 0.686 | 3.87 dB | 34.6 deg | 10.73 uA |
+| ff_hot | 23 | 20.428 kHz | 0.721 | 4.30 dB | 38.3 deg | 11.89 uA |
+
+Every corner meets fp_cal and qp_cal. The CI run of the third cut read 20.55 to 20.94 kHz and a
+Qp up to 0.8175. Lag bench at code 22: cal_zero is +0.22% at tt, -0.11 at ss_cold, +0.24 at
+ss_hot, +0.16 at ff_cold and +0.38% at ff_hot (lag_rep 1.49 to 2.01 deg). Comparator bench with
+10 mismatch samples at tt (4 ns step, 2026-12-25), as follows.
+- Samples 1 to 8: residual 0.014 to 0.248 mV. Sample 7 reads 0.248 mV, over 0.2 mV.
+- The sign is wrong in samples 4, 5 and 7.
+- Sample 9 stopped at 525 us and sample 10 at 125 us ("timestep too small" at the bench's node
+  vcm). In the third cut, 5 of 10 stopped.
