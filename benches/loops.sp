@@ -9,6 +9,12 @@ shelfbiquad feedback loops other than the conveyor's X follower
 .include cells/sbq_comparator.spice
 .include benches/iref_sink.inc
 
+* 1e12 ohm from every node to ground, as the comparator, lag and br benches
+* have it: the comparators' held nodes and the reference sink's nodes have no
+* other DC path in the transient start, which stopped at the sink's diode node
+* at X4 once the detector changed
+.option rshunt=1e12
+
 * supplies and reference
 vdd    vdd   0     {vdd}
 vcm    vcm   0     {vdd/2}
