@@ -297,3 +297,43 @@ least loop margin at slow MOS below 70 C is not shown there. Under mismatch at X
 comparator samples stopped at switch edges, and at X2 the residual offset reached 0.264 mV and the
 sign was wrong in 7 of 10 samples, as at tt (signoff/pending, the detector's mismatch rows). The
 crossing cases are not rows of the sign-off yet.
+
+## 7. Runs of the fourth cut
+
+The loops, lag and comparator benches ran again at the four crossings on 2026-12-25, on the
+drawn conveyor's extraction and the other cells' schematics, one bench at one crossing at a time:
+
+    CROSSINGS_OUT=build/crossings4/e scripts/crossings.sh loops lag      (20:26 to 20:50 UTC)
+    signoff sim build/crossings4/e/crossings.toml comparator --corner X --samples 0 -j 1
+        --out build/crossings4/c/comparator.X                            (X1 to X4 side by side, from 20:36 UTC)
+    signoff sim build/crossings4/e/crossings.toml loops --corner X -j 2   (X1 to X4 again, from 20:41 UTC)
+
+The lag and comparator runs used commit 1d6cc8a: C1/C2 of design note 11.1, the lag replica at 14
+um square (11.7), the detector of 11.6 with the comparator bench's 4 ns step, and the typical code
+22. The first loops pass on that commit ran at X1 to X3 but stopped at X4, where the bench's
+transient start stopped at the reference sink's diode node once the detector had changed. The loops
+bench then got rshunt = 1e12, as the comparator, lag and br benches have it (commit after 239fb32),
+and its figures below are from the second pass, on that bench at all four crossings. The
+comparator ran without its mismatch samples (--samples 0), which the crossing script does not
+skip.
+
+| bench | figure | row | X1 | X2 | X3 | X4 |
+| ----- | ------ | --- | -- | -- | -- | -- |
+| loops | pm_min_deg | loops, at least 60 deg | 66.79 | 67.93 | 68.63 | 63.51 |
+| lag | cal_bias_pct | cal_zero, -2 to 2% | -0.07 | +0.39 | +0.11 | +0.20 |
+| lag | fp_khz at code 22 | - | 23.97 | 17.27 | 18.31 | 23.39 |
+| comparator | resid_offset_mv | detector_offset, at most 0.2 mV | 0.053 | 0.0074 | 0.109 | no value |
+| comparator | sign_ok | detector_sign, at least 1 | 1 | 1 | 1 | no value |
+| comparator | preamp_gain_db | detector_gain, at least 40 dB | 47.04 | 43.01 | 44.93 | no value |
+| comparator | idd_off_na | detector_off, at most 10 nA | 0.37 | 6.04 | 2.63 | no value |
+| comparator | strobe_margin_us | strobe_margin, at least 3 us | 12.32 | 18.02 | 16.85 | no value |
+
+The loops bench now finds its operating point at X1 and X4 (section 4.2), with its least margin
+63.5 deg at X4 (pm_b3_deg, node B of CC3's biasing), and every loop row is met at every
+crossing. At X4 the comparator bench stopped at 475.0 us ("timestep too small" at the bench's
+node vcm, a t1 edge), the same kind of stop that design notes 11.5 to 11.7 describe at the locked
+corners, so the detector has no figure there. That case is listed in signoff/pending under
+crossings, not a row. The other benches of the earlier passes were not rerun on this cut. The ota,
+conveyor, dac and vcm benches include neither sbq_biquad nor the detector, the only cells that
+changed. The start-up bench includes both, so its crossing figures of section 6 are from the
+third cut's capacitors and detector.
