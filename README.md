@@ -80,7 +80,7 @@ open are in signoff/pending with their reasons.
 | LP output noise, 10 Hz to 200 kHz, tt | at most 200 uVrms | 130.0 (27 C, code 21), 185.6 (70 C, code 30) | noise bench (.noise), extracted, this cut | met |
 | OTA common-mode room | at least 50 mV | 56 mV (ss_hot, 120 nA line); 87 mV on the 408 nA line of CC3's top code | ota bench, schematic, CI, third cut | met |
 | conveyor X loop phase margin | at least 60 deg | 85.7 (ff_cold) to 87.0 deg (ss_hot) | conveyor bench, extracted, CI, third cut | met |
-| least margin of the other loops | at least 60 deg | 61.5 (ff_hot) to 72.2 deg (ss_hot), before the detector's change | loops bench, extracted, this cut | met |
+| least margin of the other loops | at least 60 deg | 61.5 (ff_hot) to 72.2 deg (ss_hot) | loops bench, extracted, this cut | met |
 | where the detector's zero falls against fp | within 2% | -0.11 (ss_cold) to +0.38% (ff_hot), code 22 | lag bench, extracted, this cut | met |
 | VCM DC resistance; loop margin | at most 125 kohm; at least 60 deg | 83.7 to 113.8 kohm; 89.4 to 89.7 deg | vcm bench, schematic, CI, third cut | met |
 | VCM ripple in every mode | at most 0.1 mV | 0.067 (ff_cold) to 0.081 mV (ss_cold), worst mode AP | ripple bench, extracted, CI, third cut | met |

@@ -727,3 +727,11 @@ ss_hot, +0.16 at ff_cold and +0.38% at ff_hot (lag_rep 1.49 to 2.01 deg). Compar
 - The sign is wrong in samples 4, 5 and 7.
 - Sample 9 stopped at 525 us and sample 10 at 125 us ("timestep too small" at the bench's node
   vcm). In the third cut, 5 of 10 stopped.
+
+**11.8 The loops bench's start with this cut's detector.** With the detector of 11.6 the loops
+bench's start (its comparators carry the new cell) stopped at X4 at the reference sink's diode
+node, where the same deck had run on the third cut's detector. The bench now has 1e12 ohm from
+every node to ground (rshunt), as the comparator, lag and br benches have: loops bench, extracted
+conveyor, 2026-12-25 from 20:41 UTC, least margin 67.90 deg at tt, 68.31 ss_cold, 72.16 ss_hot,
+61.76 ff_cold, 61.54 deg at ff_hot, and 63.51 to 68.63 deg at the four crossings; each figure
+within 0.01 deg of the run without rshunt where both ran.
