@@ -264,8 +264,9 @@ case rests on an estimate that a run contradicts, the run is named.
        phase lifts it.
      - high
      - None: the loop's excess phase is real and measured; C2/C1 was tuned on it (design notes,
-       section 8.8). The lag bench reads Qp 0.71 to 0.73 at tt and the cal bench 0.70 at tt
-       and 0.68 at ff_cold after calibration.
+       section 8.8), and lowered by 11% again for the drawn conveyor's extraction, whose wiring
+       adds lag on the way out to OUT (design notes 11.1). The cal bench reads Qp 0.686 (ff_cold)
+       to 0.758 (ss_hot) after calibration (design notes 11.7, single runs of 2026-12-25).
      - rows qp_cal; lag bench
    * - C2
      - R_out returns signal current into VCM, whose impedance is 37 to 96 kohm.
