@@ -53,8 +53,8 @@ four followers, the lag replica and the detector's preamp are all instances of i
 This cut (the fourth) lowers C1/C2 at the same C1 C2 for Qp on the drawn conveyor, re-centres
 the lag replica, and repairs the detector at ss_cold (design notes, section 11). The figures
 marked "this cut" come from single `signoff sim` runs of one bench at a time on 2026-12-25 between
-17:55 and 20:45 UTC, on commits 00bddb0 to 1d6cc8a (the runs are named in design notes 11.1 to
-11.7). Those marked "CI, third cut" come from the whole run of `.ci/run` on a clean clone started
+17:55 and 20:45 UTC, on commits 00bddb0 to bf64ba5 (the runs are named in design notes 11.1 to
+11.8). Those marked "CI, third cut" come from the whole run of `.ci/run` on a clean clone started
 on 2026-12-25 at 15:09 UTC, on the cells before this cut; their benches were not rerun on this
 cut outside CI. "Extracted" marks a bench that simulates the three conveyors from the drawn
 conveyor's extraction (Magic, capacitance only); every other cell is its schematic, with junction

@@ -312,7 +312,7 @@ The lag and comparator runs used commit 1d6cc8a: C1/C2 of design note 11.1, the 
 um square (11.7), the detector of 11.6 with the comparator bench's 4 ns step, and the typical code
 22. The first loops pass on that commit ran at X1 to X3 but stopped at X4, where the bench's
 transient start stopped at the reference sink's diode node once the detector had changed. The loops
-bench then got rshunt = 1e12, as the comparator, lag and br benches have it (commit after 239fb32),
+bench then got rshunt = 1e12, as the comparator, lag and br benches have it (commit bf64ba5),
 and its figures below are from the second pass, on that bench at all four crossings. The
 comparator ran without its mismatch samples (--samples 0), which the crossing script does not
 skip.
