@@ -51,46 +51,45 @@ four followers, the lag replica and the detector's preamp are all instances of i
 ## 2. Results
 
 This cut (the fourth) lowers C1/C2 at the same C1 C2 for Qp on the drawn conveyor, re-centres
-the lag replica, and repairs the detector at ss_cold (design notes, section 11). The figures
-marked "this cut" come from single `signoff sim` runs of one bench at a time on 2026-12-25 between
-17:55 and 20:45 UTC, on commits 00bddb0 to bf64ba5 (the runs are named in design notes 11.1 to
-11.8). Those marked "CI, third cut" come from the whole run of `.ci/run` on a clean clone started
-on 2026-12-25 at 15:09 UTC, on the cells before this cut; their benches were not rerun on this
-cut outside CI. "Extracted" marks a bench that simulates the three conveyors from the drawn
-conveyor's extraction (Magic, capacitance only); every other cell is its schematic, with junction
-areas and estimated wire loads. No model exists yet. "All corners" are tt (1.2 V, 27 C), ss_cold
-(1.08 V, 0 C), ss_hot (1.08 V, 70 C), ff_cold (1.32 V, 0 C) and ff_hot (1.32 V, 70 C). Rows marked
-open are in signoff/pending with their reasons.
+the lag replica, and repairs the detector at ss_cold (design notes, section 11). The figures below
+come from one run of `.ci/run` on a clean clone with ../shared beside it, on 8 cores, started on
+2026-12-25 at 20:52 UTC on commit a64b9c1 (`signoff run signoff/shelfbiquad.toml`, every bench
+at the five corners and its mismatch samples); the commits after it change documents only.
+"Extracted" marks a bench that simulates the three conveyors from the drawn conveyor's
+extraction (Magic, capacitance only); every other cell is its schematic, with junction areas and
+estimated wire loads. No model exists yet. "All corners" are tt (1.2 V, 27 C), ss_cold (1.08 V,
+0 C), ss_hot (1.08 V, 70 C), ff_cold (1.32 V, 0 C) and ff_hot (1.32 V, 70 C). Rows marked open
+are in signoff/pending with their reasons.
 
 | figure | specification | value | run | state |
 | --- | --- | --- | --- | --- |
-| released LP fp after calibration, tt | 19 to 21 kHz | 20.50 kHz (code 22) | cal bench, extracted, this cut | met |
-| released LP fp after calibration | 19 to 21 kHz, all corners | 20.73 (ss_cold, code 22), 20.53 (ss_hot, code 38), 20.19 (ff_cold, code 12), 20.43 kHz (ff_hot, code 23) | cal bench, extracted, this cut | met |
-| fp after calibration, mismatch | 19 to 21 kHz, 10 samples | 19.998 to 20.886 kHz in nine samples, 21.175 kHz in sample 5 (code 25); not run on this cut outside CI | cal bench, extracted, CI, third cut | open |
-| Qp after calibration | 0.601 to 0.813 | 0.686 (ff_cold) to 0.758 (ss_hot), 0.716 at tt | cal bench, extracted, this cut | met |
-| mode shape error, worst mode | at most 1 dB | 3.87 (ff_cold) to 5.17 dB (ss_hot), iBP worst; 4.30 dB at tt | cal bench, extracted, this cut | open |
-| mode phase error, worst mode | at most 30 deg | 34.6 (ff_cold) to 40.5 deg (ss_hot), LP at 4 fp | cal bench, extracted, this cut | open |
-| supply current, worst mode, tt | at most 12 uA (stretch 6) | 10.55 uA (AP), 9.91 uA in LP | cal bench, extracted, this cut | met |
-| cycles from reset release to DONE | at most 32 | 21.7 | cal bench, extracted, this cut | met |
-| calibration with EN raised after the supply settled | same code within 1, at most 32 cycles (ss_hot, ff_cold) | same code with EN late: 39 (ss_hot) and 13 (ff_cold), difference 0; 19.5 cycles at both | cal_late bench, extracted, CI, third cut | met |
-| strobe margin before DEC is read | at least 3 us | 12.52 us (ss_cold) to 17.98 us (ff_hot) | comparator bench, schematic, this cut | met |
-| BR notch depth at the typical code | at least 20 dB | 22.4 (ff_cold) to 24.4 dB (ss_hot) at code 21; 20.6 to 23.9 dB over 20 mismatch samples (CI, third cut) | br bench, extracted, this cut | met |
-| BR notch frequency | within 5% of fp | +12.9 (ss_hot) to +15.2% (ff_cold) at code 21; +7.6 to +23.3% over 20 mismatch samples (CI, third cut) | br bench, extracted, this cut | open |
-| LP THD, 30 mVpp at 5 kHz, tt | at most 1% | 0.36% | thd bench, extracted, CI, third cut | met |
-| LP output noise, 10 Hz to 200 kHz, tt | at most 200 uVrms | 130.0 (27 C, code 21), 185.6 (70 C, code 30) | noise bench (.noise), extracted, this cut | met |
-| OTA common-mode room | at least 50 mV | 56 mV (ss_hot, 120 nA line); 87 mV on the 408 nA line of CC3's top code | ota bench, schematic, CI, third cut | met |
-| conveyor X loop phase margin | at least 60 deg | 85.7 (ff_cold) to 87.0 deg (ss_hot) | conveyor bench, extracted, CI, third cut | met |
-| least margin of the other loops | at least 60 deg | 61.5 (ff_hot) to 72.2 deg (ss_hot) | loops bench, extracted, this cut | met |
-| where the detector's zero falls against fp | within 2% | -0.11 (ss_cold) to +0.38% (ff_hot), code 22 | lag bench, extracted, this cut | met |
-| VCM DC resistance; loop margin | at most 125 kohm; at least 60 deg | 83.7 to 113.8 kohm; 89.4 to 89.7 deg | vcm bench, schematic, CI, third cut | met |
-| VCM ripple in every mode | at most 0.1 mV | 0.067 (ff_cold) to 0.081 mV (ss_cold), worst mode AP | ripple bench, extracted, CI, third cut | met |
-| start-up from supply ramps of 1 us and 1 ms | at most 500 us | 157 (ff_hot) to 195 us (ss_hot) | startup bench, extracted, CI, third cut | met |
-| overload recovery, 300 mV step, LP, code 63 | within 1 mV at 300 us | at most 0.0014 mV (OUT) and 0.0045 mV (VCM, ss_cold) | overload bench, extracted, CI, third cut | met |
-| DAC range: code 0, code 63 over nominal | at most 0.6; at least 1.7 | 0.508 to 0.538; 1.839 to 1.890 | dac bench, schematic, CI, third cut | met |
-| detector residual offset; sign at +-0.5% of fp | at most 0.2 mV; right | 0.0038 (ss_hot) to 0.0352 mV (tt), right at all five corners | comparator bench, schematic, this cut | met |
-| detector under mismatch | 10 samples | residual 0.014 to 0.248 mV in the 8 samples that finish, sign wrong in 3 of them; 2 samples stop at switch edges | comparator bench, schematic, this cut | open |
-| drawn conveyor: DRC, LVS, X loop | zero errors, match, 60 deg | 0 errors, 165 devices match, 85.7 to 87.0 deg | `signoff run signoff/sbq_conveyor.toml`, extracted, CI, third cut | SIGNOFF PASS |
-| logic bench; reset test | 0 failed checks; 0 unknown outputs | 0; 0 | logic bench, Icarus, CI, third cut | met |
+| released LP fp after calibration, tt | 19 to 21 kHz | 20.50 kHz (code 22) | cal bench, extracted | met |
+| released LP fp after calibration | 19 to 21 kHz, all corners | 20.73 (ss_cold, code 22), 20.53 (ss_hot, code 38), 20.19 (ff_cold, code 12), 20.43 kHz (ff_hot, code 23) | cal bench, extracted | met |
+| fp after calibration, mismatch | 19 to 21 kHz, 10 samples | 19.868 to 20.419 kHz in nine samples, 21.027 kHz in sample 5 (code 25) | cal bench, extracted | open |
+| Qp after calibration | 0.601 to 0.813 | 0.686 (ff_cold) to 0.758 (ss_hot), 0.716 at tt | cal bench, extracted | met |
+| mode shape error, worst mode | at most 1 dB | 3.87 (ff_cold) to 5.17 dB (ss_hot), iBP worst; 4.30 dB at tt | cal bench, extracted | open |
+| mode phase error, worst mode | at most 30 deg | 34.6 (ff_cold) to 40.5 deg (ss_hot), LP at 4 fp | cal bench, extracted | open |
+| supply current, worst mode, tt | at most 12 uA (stretch 6) | 10.55 uA (AP), 9.91 uA in LP | cal bench, extracted | met |
+| cycles from reset release to DONE | at most 32 | 21.7 | cal bench, extracted | met |
+| calibration with EN raised after the supply settled | same code within 1, at most 32 cycles (ss_hot, ff_cold) | same code with EN late: 38 (ss_hot) and 12 (ff_cold), difference 0; 19.5 cycles at both | cal_late bench, extracted | met |
+| strobe margin before DEC is read | at least 3 us | 12.52 us (ss_cold) to 17.98 us (ff_hot) | comparator bench, schematic | met |
+| BR notch depth at the typical code | at least 20 dB | 22.3 (ff_cold) to 24.3 dB (ss_hot); 21.2 to 24.4 dB over 20 mismatch samples | br bench, extracted | met |
+| BR notch frequency | within 5% of fp | +12.9 (ss_hot) to +15.2% (ff_cold); +8.7 to +24.5% over 20 mismatch samples | br bench, extracted | open |
+| LP THD, 30 mVpp at 5 kHz, tt | at most 1% | 0.35% | thd bench, extracted | met |
+| LP output noise, 10 Hz to 200 kHz, tt | at most 200 uVrms | 119.8 (27 C, code 22), 185.7 (70 C, code 30) | noise bench (.noise), extracted | met |
+| OTA common-mode room | at least 50 mV | 56 mV (ss_hot, 120 nA line); 87 mV on the 408 nA line of CC3's top code | ota bench, schematic | met |
+| conveyor X loop phase margin | at least 60 deg | 85.7 (ff_cold) to 87.0 deg (ss_hot) | conveyor bench, extracted | met |
+| least margin of the other loops | at least 60 deg | 61.5 (ff_hot) to 72.2 deg (ss_hot) | loops bench, extracted | met |
+| where the detector's zero falls against fp | within 2% | -0.11 (ss_cold) to +0.38% (ff_hot), code 22 | lag bench, extracted | met |
+| VCM DC resistance; loop margin; under mismatch | at most 125 kohm; at least 60 deg; within 5 mV | 83.7 to 113.8 kohm; 89.4 to 89.7 deg; -3.3 to +0.6 mV over 10 samples | vcm bench, schematic | met |
+| VCM ripple in every mode | at most 0.1 mV | 0.066 (ff_cold) to 0.079 mV (ss_cold) | ripple bench, extracted | met |
+| start-up from supply ramps of 1 us and 1 ms | at most 500 us | 162 (ff_hot) to 200 us (ss_hot) | startup bench, extracted | met |
+| overload recovery, 300 mV step, LP, code 63 | within 1 mV at 300 us | at most 0.0014 mV (OUT) and 0.005 mV (VCM, ss_cold) | overload bench, extracted | met |
+| DAC range: code 0, code 63 over nominal | at most 0.6; at least 1.7 | 0.508 to 0.538; 1.839 to 1.890 | dac bench, schematic | met |
+| detector residual offset; sign at +-0.5% of fp | at most 0.2 mV; right | 0.0038 (ss_hot) to 0.0352 mV (tt), right at all five corners | comparator bench, schematic | met |
+| detector under mismatch | 10 samples | residual 0.014 to 0.248 mV in samples 1 to 8, sign wrong in samples 4, 5 and 7; samples 9 and 10 stop at switch edges | comparator bench, schematic | open |
+| drawn conveyor: DRC, LVS, X loop | zero errors, match, 60 deg | 0 errors, match, 85.7 to 87.0 deg | `signoff run signoff/sbq_conveyor.toml`, extracted | SIGNOFF PASS |
+| logic bench; reset test | 0 failed checks; 0 unknown outputs | 0; 0 | logic bench, Icarus | met |
 | model fp against transistors | within 3% | not built | - | open |
 | logic through the OpenROAD flow | routed, no negative slack | not built | - | open |
 
@@ -105,10 +104,10 @@ of design note 11.7, drawn by scripts/plot_cal.py as `make demo` does), with the
 from the drawn conveyor's extraction and every other cell from its schematic: OUT and the code
 during the search, then the AC response of each mode at the held code 22.
 
-CI time: the last whole run of `.ci/run` on a clean clone (the third cut with its pending list
-corrected) passed in 4379 s on 8 cores; the one before it, from 15:09 UTC on 2026-12-25, took 5163
-s (86 minutes). The calibration bench's 15 runs (five corners, ten mismatch samples) and the two
-late-enable runs are most of it. This cut has not had a whole CI run yet. A run on two cores has
+CI time: that run of `.ci/run` took 4264 s (71 minutes) on 8 cores and ended SIGNOFF PASS for the
+drawn conveyor and SIGNOFF OPEN for the whole IP (every failing row on the pending list; exit 0).
+The calibration bench's 15 runs (five corners, ten mismatch samples) and the two late-enable runs
+are most of it. The clone with nothing beside it was not run for this cut. A run on two cores has
 not been timed and would not fit in two hours.
 
 ## 3. Pins
