@@ -44,7 +44,7 @@ xcc3  V2   VCM  VCM  OUT  VCM  VCM  VSS  VCM NBK I2C NBK NBK NBA VDD VSS EN_B3A 
 * CC1 and CC2 inside the loop, and on the drawn conveyor's extraction the lag
 * of CC3 on the way out to OUT. C1/C2 is 11% under the schematic conveyor's
 * 6.5/24.9 pF, at the same C1 C2 so fp holds its code: Qp 0.74 to 0.82 on
-* the extraction came down by about 6% (design notes, section 10).
+* the extraction came down by about 7% (design notes, section 11).
 xc1   V1   VSS  cap_cmim w=63.3u l=63.3u
 xc2   V2   VSS  cap_cmim w=132.9u l=132.9u
 
