@@ -54,7 +54,8 @@ This cut (the fourth) lowers C1/C2 at the same C1 C2 for Qp on the drawn conveyo
 the lag replica, and repairs the detector at ss_cold (design notes, section 11). The figures below
 come from one run of `.ci/run` on a clean clone with ../shared beside it, on 8 cores, started on
 2026-12-25 at 20:52 UTC on commit a64b9c1 (`signoff run signoff/shelfbiquad.toml`, every bench
-at the five corners and its mismatch samples); the commits after it change documents only.
+at the five corners and its mismatch samples); the commits after it change documents and one comment of
+sbq_biquad only.
 "Extracted" marks a bench that simulates the three conveyors from the drawn conveyor's
 extraction (Magic, capacitance only); every other cell is its schematic, with junction areas and
 estimated wire loads. No model exists yet. "All corners" are tt (1.2 V, 27 C), ss_cold (1.08 V,
