@@ -167,7 +167,7 @@ benches/typical_code.inc (22 and 31 on this cut).
 | scripts/    | typical code, crossing runs, the layout-rule script (LU.b, wide-line spacing) |
 | rtl/        | calibration logic and its d_cosim wrapper                           |
 | benches/    | ngspice benches and the whole-circuit calibration bench             |
-| sbq/        | measurements of fp, Qp, notch, mode shape, THD and noise shares     |
+| sbq/        | measurements of fp, Qp, notch, mode shape, THD and noise shares; the command benches' ngspice runner and typical-code reader |
 | tests/      | measurement and layout-rule tests, logic benches, planted faults    |
 | signoff/    | sign-off configuration, the locked limits and the pending list      |
 | doc/        | design notes, review tables, crossing runs, plots                   |

@@ -566,7 +566,7 @@ br at tt reads +14.4% (+12.9% before) with depth 23.2 dB (22.9), since a lower Q
 between the low-pass fp and the band-reject zero that CC2's and CC3's lag opens (10.8).
 
 **11.2 The loops bench at slow MOS.** The loops bench had no operating point at the crossings X1
-and X4 (doc/crossings.md, 4.2): its transient start stopped with "timestep too small". Its
+and X4 ("shelfbiquad crossing runs", section 4.2): its transient start stopped with "timestep too small". Its
 reference was a bare 100 nA source behind 10 kohm. With the user's reference sink of 10.3 at its
 set current from time zero (i0 = 100n) the bench ran at all four crossings (2026-12-25, 18:14 to
 18:20 UTC, extracted conveyor): least margin 66.8 deg at X1, 67.9 at X2, 68.6 at X3, 63.5 at X4.
