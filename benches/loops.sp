@@ -10,9 +10,10 @@ shelfbiquad feedback loops other than the conveyor's X follower
 .include benches/iref_sink.inc
 
 * 1e12 ohm from every node to ground, as the comparator, lag and br benches
-* have it: the comparators' held nodes and the reference sink's nodes have no
-* other DC path in the transient start, which stopped at the sink's diode node
-* at X4 once the detector changed
+* have it: without it the transient start stopped at the reference sink's
+* diode node at X4 once the detector changed (the comparators' held nodes are
+* kept only by leakage); with it every corner and crossing ran, each margin
+* within 0.01 deg of the runs without it that had run
 .option rshunt=1e12
 
 * supplies and reference

@@ -6,7 +6,7 @@
 * than iBP (CC3, outside the filter loop), and that conveyor lags about
 * 5 degrees at 20 kHz, mostly from its node B pole gm4/CB (design notes,
 * section 2). Uncorrected, the calibration's zero lies that lag over 2 Qp
-* above fp: +2.4% at tt (lag bench). This cell lags OUT by the same physics
+* above fp: +2.7% at tt (lag bench, code 22). This cell lags OUT by the same physics
 * before the detector samples it: a unity follower of sbq_ota on CC3's B
 * line (NBK) with a MIM load, so its pole gm/C tracks gm4/CB over process,
 * supply and temperature, and the detector's zero falls back near fp.
