@@ -221,7 +221,13 @@ to R22.
      - The low-pass path's lag (CC3) is replicated ahead of the detector by sbq_lagrep, a
        follower of sbq_ota on CC3's node-B line with a MIM load; node B's capacitor gets a
        series resistor so that it can be small. Devices longer than 10 um are series stacks.
-     - lag bench at every corner (row cal_zero); cal bench (rows fp_cal, fp_cal_mismatch)
+       In the running calibration two lags the AC lag bench does not see hold fp about one
+       code high: the detector's auto-zero load on the replica and OUT's lag under the 15 mV
+       excitation (design notes 11.4); the replica's capacitor (14 um square) leaves room for
+       about half of them (11.7).
+     - lag bench at every corner (row cal_zero, -0.11 to +0.38%); cal bench (rows fp_cal, 20.19
+       to 20.73 kHz, and fp_cal_mismatch, open at 21.027 kHz in one sample; CI run of
+       2026-12-25 from 20:52 UTC)
    * - R20
      - The VCM line's 0.8 uA could not buy the 125 kohm that the return current needs.
      - medium

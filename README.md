@@ -80,6 +80,7 @@ are in signoff/pending with their reasons.
 | LP output noise, 10 Hz to 200 kHz, tt | at most 200 uVrms | 119.8 (27 C, code 22), 185.7 (70 C, code 30) | noise bench (.noise), extracted | met |
 | OTA common-mode room | at least 50 mV | 56 mV (ss_hot, 120 nA line); 87 mV on the 408 nA line of CC3's top code | ota bench, schematic | met |
 | conveyor X loop phase margin | at least 60 deg | 85.7 (ff_cold) to 87.0 deg (ss_hot) | conveyor bench, extracted | met |
+| conveyor Z gains Ba and Bb; gated-off output current | 0.97 to 1.03 in magnitude; at most 0.1 nA | 0.9972 to 0.9982 (Z1), -0.9972 to -0.9982 (Z2); at most 0.0102 nA (ff_hot) | conveyor bench, extracted | met |
 | least margin of the other loops | at least 60 deg | 61.5 (ff_hot) to 72.2 deg (ss_hot) | loops bench, extracted | met |
 | where the detector's zero falls against fp | within 2% | -0.11 (ss_cold) to +0.38% (ff_hot), code 22 | lag bench, extracted | met |
 | VCM DC resistance; loop margin; under mismatch | at most 125 kohm; at least 60 deg; within 5 mV | 83.7 to 113.8 kohm; 89.4 to 89.7 deg; -3.3 to +0.6 mV over 10 samples | vcm bench, schematic | met |
@@ -87,7 +88,9 @@ are in signoff/pending with their reasons.
 | start-up from supply ramps of 1 us and 1 ms | at most 500 us | 162 (ff_hot) to 200 us (ss_hot) | startup bench, extracted | met |
 | overload recovery, 300 mV step, LP, code 63 | within 1 mV at 300 us | at most 0.0014 mV (OUT) and 0.005 mV (VCM, ss_cold) | overload bench, extracted | met |
 | DAC range: code 0, code 63 over nominal | at most 0.6; at least 1.7 | 0.508 to 0.538; 1.839 to 1.890 | dac bench, schematic | met |
+| DAC monotonic: least step | at least 0 LSB | 0.923 (ff_hot) to 0.984 LSB (ff_cold) | dac bench, schematic | met |
 | detector residual offset; sign at +-0.5% of fp | at most 0.2 mV; right | 0.0038 (ss_hot) to 0.0352 mV (tt), right at all five corners | comparator bench, schematic | met |
+| detector preamp gain; off current | at least 40 dB; at most 10 nA | 43.99 (ss_hot) to 45.96 dB (ff_cold); 0.21 (ss_cold) to 8.60 nA (ff_hot) | comparator bench, schematic | met |
 | detector under mismatch | 10 samples | residual 0.014 to 0.248 mV in samples 1 to 8, sign wrong in samples 4, 5 and 7; samples 9 and 10 stop at switch edges | comparator bench, schematic | open |
 | drawn conveyor: DRC, LVS, X loop | zero errors, match, 60 deg | 0 errors, match, 85.7 to 87.0 deg | `signoff run signoff/sbq_conveyor.toml`, extracted | SIGNOFF PASS |
 | logic bench; reset test | 0 failed checks; 0 unknown outputs | 0; 0 | logic bench, Icarus | met |
