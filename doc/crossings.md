@@ -337,3 +337,20 @@ crossings, not a row. The other benches of the earlier passes were not rerun on 
 conveyor, dac and vcm benches include neither sbq_biquad nor the detector, the only cells that
 changed. The start-up bench includes both, so its crossing figures of section 6 are from the
 third cut's capacitors and detector.
+
+The start-up bench ran again at the four crossings on 2026-12-25 from 23:22 to 23:26 UTC, on
+commit eb1f58a (the cells of the fourth cut: C1/C2 of design note 11.1, the lag replica at 14 um
+square and the detector of 11.6), with the drawn conveyor's extraction and the other cells'
+schematics:
+
+    CROSSINGS_OUT=build/crossings5 scripts/crossings.sh startup
+
+| bench | figure | row | X1 | X2 | X3 | X4 |
+| ----- | ------ | --- | -- | -- | -- | -- |
+| startup | startup_us | startup, at most 500 us | 215.66 | 154.99 | 178.96 | 180.07 |
+| startup | startup_vcm_1u_us (1 us ramp, VCM) | - | 215.66 | 154.99 | 178.96 | 180.07 |
+| startup | startup_i2a_1u_us (1 us ramp, DAC output) | - | 32.67 | 30.98 | 29.96 | 33.25 |
+
+VCM is the last node to settle at every crossing, and with the 1 ms ramp every node has settled
+within 1 mV of its final value by the end of the ramp (0 us after it). The start-up row is met
+at all four crossings on this cut.
