@@ -58,5 +58,8 @@ noise v(out) vin dec 50 10 200k 1
 let vn = onoise_total*1e6
 echo "vn_uvrms = $&vn"
 print all > noise_summary.txt
+* the spectrum is the plot made just before the integrated one
+setplot previous
+wrdata noise_density.dat onoise_spectrum
 .endc
 .end

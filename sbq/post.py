@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from sbq import lag, measure
+from sbq import datasheet, lag, measure
 
 THD_FREQUENCY = 5e3
 THD_PERIODS = 8
@@ -80,7 +80,11 @@ def noise(folder):
     summary = folder / "noise_summary.txt"
     if not summary.is_file():
         raise measure.MeasureError(f"{summary}: no such file")
-    return noise_shares(summary.read_text())
+    figures = noise_shares(summary.read_text())
+    f, v = datasheet.read_density(folder / "noise_density.dat")
+    figures["density_1k_nv"] = datasheet.density_nv(f, v, 1e3)
+    figures["density_20k_nv"] = datasheet.density_nv(f, v, 20e3)
+    return figures
 
 
 BENCHES = {"br": br, "thd": thd, "noise": noise, "lag": lag.figures}
