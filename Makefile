@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/shelfbiquad.toml
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all setup demo test unit logic-bench layout-rules signoff typical-code plots clean
+.PHONY: all setup demo test unit logic-bench layout-rules signoff typical-code plots decision-noise clean
 
 all: test
 
@@ -54,6 +54,17 @@ signoff: setup gds
 typical-code: setup
 	-$(SIM) cal --corner tt --samples 0 --at temp=27,70
 	$(PYTHON) scripts/typical_code.py build/signoff/shelfbiquad.sim.cal/spec/cal benches/typical_code.inc
+
+# ---- records too long for CI ---------------------------------------------------
+
+# Noise of one calibration decision, estimated from .noise in the detector's two held
+# states, at tt and the two hot corners (about 13 minutes a corner, one core each)
+decision-noise: setup gds
+	mkdir -p build/records
+	printf '%s\n' 'include = "signoff/shelfbiquad.toml"' '' '[[bench]]' 'name = "decision_noise"' \
+	  'deck = "benches/decision_noise.sp"' 'post = "python3 -m sbq.post decision"' > build/records/decision_noise.toml
+	signoff sim build/records/decision_noise.toml decision_noise --corner tt,ss_hot,ff_hot --samples 0 \
+	  -j 3 --out build/records/decision_noise
 
 # ---- layout -------------------------------------------------------------------
 

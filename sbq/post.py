@@ -3,13 +3,14 @@
 # ============================================================================
 """python3 -m sbq.post BENCH: reads what the deck wrote in $SIGNOFF_DIR, prints figures."""
 
+import importlib.util
 import math
 import os
 import re
 import sys
 from pathlib import Path
 
-from sbq import datasheet, lag, measure
+from sbq import datasheet, decision, lag, measure
 
 THD_FREQUENCY = 5e3
 THD_PERIODS = 8
@@ -87,7 +88,46 @@ def noise(folder):
     return figures
 
 
-BENCHES = {"br": br, "thd": thd, "noise": noise, "lag": lag.figures}
+def _printed(text, name):
+    values = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+    if len(values) != 1:
+        raise measure.MeasureError(f"{name} printed {len(values)} times, not once")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise measure.MeasureError(f"{name} = {values[0]} is not a number") from None
+
+
+def _excitation():
+    """The calibration's excitation amplitude, from the cal bench itself."""
+    path = Path(__file__).resolve().parent.parent / "benches" / "cal.py"
+    spec = importlib.util.spec_from_file_location("sbq_cal_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.IN_AMPLITUDE
+
+
+def decision_noise(folder):
+    log = folder / "run.log"
+    if not log.is_file():
+        raise measure.MeasureError(f"{log}: no such file")
+    text = log.read_text()
+    f_plate, v_plate = datasheet.read_density(folder / "decision_plate.dat")
+    f_gate, v_gate = datasheet.read_density(folder / "decision_gate.dat")
+    f_cin, v_cin = datasheet.read_density(folder / "decision_cin.dat")
+    figures = decision.decision_figures(
+        plate_diff_uv=decision.difference_uvrms(f_plate, v_plate),
+        plate_gain=_printed(text, "plate_gain"),
+        gate_diff_uv=decision.stored_uvrms(f_gate, v_gate),
+        gate_gain=_printed(text, "gate_gain"),
+        excitation_v=_excitation(),
+        cin_gain=_printed(text, "cin_gain"),
+        phase_per_pct=_printed(text, "phase_per_pct_rad"))
+    figures["dec_input_diff_uvrms"] = decision.difference_uvrms(f_cin, v_cin)
+    return figures
+
+
+BENCHES = {"br": br, "thd": thd, "noise": noise, "lag": lag.figures, "decision": decision_noise}
 
 
 def main(argv):
