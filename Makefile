@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/shelfbiquad.toml
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all setup demo test unit logic-bench layout-rules signoff typical-code plots clean
+.PHONY: all setup demo test unit logic-bench layout-rules signoff typical-code plots model clean
 
 all: test
 
@@ -54,6 +54,17 @@ signoff: setup gds
 typical-code: setup
 	-$(SIM) cal --corner tt --samples 0 --at temp=27,70
 	$(PYTHON) scripts/typical_code.py build/signoff/shelfbiquad.sim.cal/spec/cal benches/typical_code.inc
+
+# ---- model --------------------------------------------------------------------
+
+# The biquad's Verilog-A model, compiled by OpenVAF for ngspice (pre_osdi or [spice] osdi)
+model: build/model/sbq_biquad.osdi
+
+build/model/sbq_biquad.osdi: model/sbq_biquad.va
+	@command -v openvaf >/dev/null || { echo "missing tool: openvaf" >&2; exit 1; }
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+	@test -s $@ || { echo "openvaf wrote no $@" >&2; exit 1; }
 
 # ---- layout -------------------------------------------------------------------
 
