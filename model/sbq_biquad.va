@@ -34,7 +34,7 @@
 // Uncalibrated spread: fp_shift_pct scales C1 and C2 alike by
 // 1/(1 + fp_shift_pct/100), which moves fp by fp_shift_pct percent at any
 // code. fp_sigma_pct records the sigma of that spread; the model does not use
-// it. The code and its search are discrete and stay outside the model.
+// it, and benches/model.py writes it as 0 (no mismatch run of the blocks yet). The code and its search are discrete and stay outside the model.
 //
 // Pins: inp, code and en_b1a..en_b3a draw no current. vcm is the signal
 // ground, driven from outside (the IP's VCM buffer is not in the model); it
@@ -42,8 +42,9 @@
 // capacitors return to VSS.
 //
 // Defaults are design values (sizes of cells/sbq_biquad.spice, R_X = n UT
-// over the OTA3 tail with n = 1.3 at 27 C); the model bench writes measured
-// parameters for each corner.
+// over the OTA3 tail with n = 1.3 at 27 C). benches/model.py writes measured
+// parameters for its corner as a .model card, sbq_biquad_fit, in
+// model_params.inc of its run folder.
 
 `include "disciplines.vams"
 `include "constants.vams"
