@@ -379,13 +379,13 @@ def parameters(folder, code, half, fp_at):
     lags = {n: fit.lag_deg(*measure.read_ac(folder / f"lag_{n}.dat"), fp_at) for n in ("a", "b", "c", "xb")}
 
     # out: R_out in parallel with the Z outputs that load it; its wire, R_out's own and theirs
-    g_z = OUT_LOADS * max(yz.real, 0.0)
+    r_out, c_out = fit.out_node(rout, cap["xcwo"] + cap["xro"], yz, OUT_LOADS, F_PASSIVE)
     p = {
         "vdd": vdd,
         "c1": cap["xc1"] + cap["xcw1"],
         "c2": cap["xc2"] + cap["xcw2"],
-        "cout": cap["xcwo"] + cap["xro"] + OUT_LOADS * fit.capacitance(F_PASSIVE, yz),
-        "rout": 1.0 / (1.0 / rout + g_z),
+        "cout": c_out,
+        "rout": r_out,
         # Z1 of CC1 and CC2 on their NBA lines; CC2's Z2; CC3's Z1 (OTA6 on 100 nA)
         "b1a": value(log, "ba_a"),
         "b2a": value(log, "ba_b"),

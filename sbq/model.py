@@ -188,3 +188,15 @@ def rx_of_current(currents, rx, at):
             raise ModelError(f"{i:.4g} A lies outside {currents[0]:.4g} to {currents[-1]:.4g} A")
         out.append(1.0 / float(np.interp(i, currents, [1.0 / r for r in rx])))
     return out
+
+
+def out_node(rout, c_own, y_output, outputs, frequency):
+    """(R, C) that load OUT in the model: R_out (ohm) in parallel with OUTPUTS conveyor outputs
+    of admittance Y_OUTPUT each (at FREQUENCY, Hz), and C_OWN (F, the node's wire and R_out's
+    own) plus their capacitance. An output's negative conductance is taken as none."""
+    rout, c_own = _finite("rout", rout), _finite("c_own", c_own)
+    if rout <= 0 or c_own < 0 or outputs < 0:
+        raise ModelError(f"R_out {rout} ohm, C {c_own} F, {outputs} outputs")
+    g = outputs * max(complex(y_output).real, 0.0)
+    c = c_own + outputs * capacitance(frequency, y_output)
+    return 1.0 / (1.0 / rout + g), c

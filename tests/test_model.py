@@ -50,7 +50,7 @@ def test_slope_resistance_no_current_fails():
 def test_capacitance():
     c = 6e-12
     y = complex(1e-9, 2 * math.pi * 20e3 * c)
-    assert fit.capacitance(20e3, y) == pytest.approx(c)
+    assert fit.capacitance(20e3, y) == pytest.approx(c, rel=1e-9, abs=0)
 
 
 def test_capacitance_wrong_sign_fails():
@@ -61,8 +61,8 @@ def test_capacitance_wrong_sign_fails():
 def test_capacitance_radians_not_hertz():
     # the admittance at 20 kHz read as if at 40 kHz gives half the capacitance
     y = complex(0, 2 * math.pi * 20e3 * 6e-12)
-    assert fit.capacitance(40e3, y) == pytest.approx(3e-12)
-    assert fit.capacitance(40e3, y) != pytest.approx(6e-12, rel=0.1)
+    assert fit.capacitance(40e3, y) == pytest.approx(3e-12, rel=1e-9, abs=0)
+    assert fit.capacitance(40e3, y) != pytest.approx(6e-12, rel=0.1, abs=0)
 
 
 def test_resistance():
@@ -201,7 +201,7 @@ def test_card_round_trip(tmp_path):
     path = tmp_path / "params.inc"
     path.write_text(fit.model_card("fit", card_values(), TABLE, "heading"))
     back = fit.read_model_card(path)
-    assert back["c1"] == pytest.approx(6e-12)
+    assert back["c1"] == pytest.approx(6e-12, rel=1e-9, abs=0)
     assert back["fp_shift_pct"] == pytest.approx(-2.0)
     assert back["rx_c22"] == pytest.approx(TABLE[22], rel=1e-6)
     assert len(back) == len(fit.PARAMETERS) + 64
@@ -255,3 +255,33 @@ def test_rx_of_current_garbled_fails():
         fit.rx_of_current(CURRENTS, RX_OF_I[:-1], [57.5e-9])
     with pytest.raises(fit.ModelError):
         fit.rx_of_current(CURRENTS, RX_OF_I, [200e-9])
+
+
+# ---- OUT's load ------------------------------------------------------------------------------
+
+Y_Z = complex(1e-9, 2 * math.pi * 20e3 * 30e-15)     # 1 Gohm and 30 fF
+
+
+def test_out_node():
+    r, c = fit.out_node(0.5e6, 40e-15, Y_Z, 3, 20e3)
+    assert r == pytest.approx(1 / (1 / 0.5e6 + 3e-9))
+    assert c == pytest.approx(130e-15, rel=1e-9, abs=0)
+
+
+def test_out_node_factor_two():
+    # two outputs, not three, and the admittance read at twice the frequency: both must show
+    r, c = fit.out_node(0.5e6, 40e-15, Y_Z, 2, 20e3)
+    assert c == pytest.approx(100e-15, rel=1e-9, abs=0)
+    _, c2 = fit.out_node(0.5e6, 40e-15, Y_Z, 3, 40e3)
+    assert c2 == pytest.approx(85e-15, rel=1e-9, abs=0)
+    assert c2 != pytest.approx(130e-15, rel=0.1, abs=0)
+
+
+def test_out_node_wrong_sign():
+    # a negative output conductance adds none; a negative capacitance or R_out fails
+    r, _ = fit.out_node(0.5e6, 40e-15, complex(-1e-9, Y_Z.imag), 3, 20e3)
+    assert r == pytest.approx(0.5e6)
+    with pytest.raises(fit.ModelError):
+        fit.out_node(0.5e6, 40e-15, Y_Z.conjugate(), 3, 20e3)
+    with pytest.raises(fit.ModelError):
+        fit.out_node(-0.5e6, 40e-15, Y_Z, 3, 20e3)
