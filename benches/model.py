@@ -39,7 +39,8 @@ outputs' conductance. The uncalibrated fp spread is not measured here: fp_shift_
 fp_sigma_pct are written as 0.
 
 fp and Qp of both responses are fitted alike (sbq.measure.lowpass_pole). With --parameters the
-bench stops before the transistor filter and prints the model's own figures only.
+bench stops before the transistor filter and prints the model's own figures only, the lags
+read at 20 kHz.
 """
 
 import argparse
