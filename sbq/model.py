@@ -200,3 +200,14 @@ def out_node(rout, c_own, y_output, outputs, frequency):
     g = outputs * max(complex(y_output).real, 0.0)
     c = c_own + outputs * capacitance(frequency, y_output)
     return 1.0 / (1.0 / rout + g), c
+
+
+def spread_pct(values):
+    """Sample standard deviation of VALUES in percent of their mean (fp across a mismatch run):
+    two values at least, all positive."""
+    values = [_finite("value", v) for v in values]
+    if len(values) < 2:
+        raise ModelError("a spread needs two values at least")
+    if min(values) <= 0:
+        raise ModelError("the values must be positive")
+    return 100 * float(np.std(values, ddof=1)) / float(np.mean(values))

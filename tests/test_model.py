@@ -285,3 +285,28 @@ def test_out_node_wrong_sign():
         fit.out_node(0.5e6, 40e-15, Y_Z.conjugate(), 3, 20e3)
     with pytest.raises(fit.ModelError):
         fit.out_node(-0.5e6, 40e-15, Y_Z, 3, 20e3)
+
+
+# ---- spread across samples ----------------------------------------------------------------------
+
+def test_spread_pct():
+    # 19, 20, 21 kHz: sigma 1 kHz of a 20 kHz mean
+    assert fit.spread_pct([19e3, 20e3, 21e3]) == pytest.approx(5.0)
+
+
+def test_spread_pct_factor_two():
+    assert fit.spread_pct([18e3, 20e3, 22e3]) == pytest.approx(10.0)
+    # a population sigma (ddof 0) would read 4.08: the sample's is asked for
+    assert fit.spread_pct([19e3, 20e3, 21e3]) != pytest.approx(100 * math.sqrt(2 / 3) / 20, rel=0.05)
+
+
+def test_spread_pct_wrong_sign_fails():
+    with pytest.raises(fit.ModelError):
+        fit.spread_pct([-19e3, -20e3, -21e3])
+
+
+def test_spread_pct_garbled_fails():
+    with pytest.raises(fit.ModelError):
+        fit.spread_pct([20e3])
+    with pytest.raises(fit.ModelError):
+        fit.spread_pct([20e3, float("nan")])
