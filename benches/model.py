@@ -35,8 +35,8 @@ the last: with the DAC, the biquad and the code stepped in one deck, each code's
 took gmin or source stepping and the 64 codes did not finish in 10 minutes at tt. The lags are read at the transistors' fp; the model's pole of each conveyor is fx = fp/tan(lag) of its
 Y1-to-Z1 lag. C1 and C2 are the kit's capacitors with their wire loads; OUT's capacitance is
 its wire, R_out's own and three Z outputs', and R_out is the kit's rhigh in parallel with those
-outputs' conductance. The uncalibrated fp spread is not measured here: fp_shift_pct and
-fp_sigma_pct are written as 0.
+outputs' conductance. The card's fp_shift_pct is 0 (a bench that draws a spread sets it) and
+its fp_sigma_pct is sbq.model.FP_SIGMA_PCT, from a mismatch run of these block decks.
 
 fp and Qp of both responses are fitted alike (sbq.measure.lowpass_pole). With --parameters the
 bench stops before the transistor filter and prints the model's own figures only, the lags
@@ -399,7 +399,7 @@ def parameters(folder, code, half, fp_at):
         "rx2_rel": rx_b / rx_a,
         "rx3_rel": rx_c / rx_a,
         "fp_shift_pct": 0.0,
-        "fp_sigma_pct": 0.0,
+        "fp_sigma_pct": fit.FP_SIGMA_PCT,
     }
     figures = {"c1_pf": p["c1"] * 1e12, "c2_pf": p["c2"] * 1e12, "cout_ff": p["cout"] * 1e15,
                "rout_mohm": p["rout"] / 1e6, "rx_mohm": rx_a / 1e6, "rx3_mohm": rx_c / 1e6,

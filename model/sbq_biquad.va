@@ -33,8 +33,10 @@
 //
 // Uncalibrated spread: fp_shift_pct scales C1 and C2 alike by
 // 1/(1 + fp_shift_pct/100), which moves fp by fp_shift_pct percent at any
-// code. fp_sigma_pct records the sigma of that spread; the model does not use
-// it, and benches/model.py writes it as 0 (no mismatch run of the blocks yet). The code and its search are discrete and stay outside the model.
+// code. fp_sigma_pct records the sigma of that spread, which the model does
+// not use: 4.56% at the typical code, from 10 mismatch samples of the model
+// bench's block decks at tt (19.03 to 21.56 kHz, nominal 20.64 kHz,
+// 2026-12-26). The code and its search are discrete and stay outside the model.
 //
 // Pins: inp, code and en_b1a..en_b3a draw no current. vcm is the signal
 // ground, driven from outside (the IP's VCM buffer is not in the model); it
@@ -81,7 +83,7 @@ parameter real rx3_rel = 0.5 from (0:inf);
 
 // ---- uncalibrated fp spread ----
 parameter real fp_shift_pct = 0.0 from (-100:inf);
-parameter real fp_sigma_pct = 0.0 from [0:inf);
+parameter real fp_sigma_pct = 4.56 from [0:inf);
 
 // ---- R_X1 at each code, ohm ----
 parameter real rx_c0  = 1.1203e+06 from (0:inf);

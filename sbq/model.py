@@ -18,6 +18,12 @@ from sbq import measure
 
 CODES = 64
 
+# Uncalibrated spread of the model's low-pass fp at the typical code: sigma over the mean of
+# fp_model_khz in 10 mismatch samples of the model bench's block decks (model_fit, tt, default
+# seed, 2026-12-26: 19.03 to 21.56 kHz, nominal 20.64 kHz). Each deck draws its own devices, so
+# the Ibias2 diodes, in both the DAC's and the conveyors' decks, are drawn twice.
+FP_SIGMA_PCT = 4.56
+
 
 class ModelError(ValueError):
     pass
