@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==========================================================================
-# logic.sh                       Icarus benches of the calibration logic
+# logic.sh                       benches of the calibration logic
 # ==========================================================================
 # Run from the project root. Works in $SIGNOFF_DIR, else build/logic.
 set -u -o pipefail
@@ -31,6 +31,13 @@ for bench in sbq_cal_tb sbq_cal_reset_tb; do
   fi
 done
 
+# the logic in d_cosim around the biquad model
+if ! python3 "$root/tests/logic/sbq_cal_model.py" "$work/model" > "$work/sbq_cal_model.log" 2>&1; then
+  tail -20 "$work/sbq_cal_model.log" >&2
+  echo "run of the model bench failed" >&2
+  exit 1
+fi
+
 # figures: each must be present exactly once in its log
 figure() {
   local log=$1 name=$2 values
@@ -45,8 +52,9 @@ figure() {
 main_failures=$(figure "$work/sbq_cal_tb.log" failures) || exit 1
 reset_failures=$(figure "$work/sbq_cal_reset_tb.log" failures) || exit 1
 unknown=$(figure "$work/sbq_cal_reset_tb.log" unknown_outputs) || exit 1
+model_failures=$(figure "$work/sbq_cal_model.log" model_failures) || exit 1
 
-grep '^FAIL\|^UNKNOWN' "$work/sbq_cal_tb.log" "$work/sbq_cal_reset_tb.log" | head -20 >&2
+grep '^FAIL\|^UNKNOWN' "$work/sbq_cal_tb.log" "$work/sbq_cal_reset_tb.log" "$work/sbq_cal_model.log" | head -20 >&2
 
-echo "failures = $((main_failures + reset_failures))"
+echo "failures = $((main_failures + reset_failures + model_failures))"
 echo "unknown_outputs = $unknown"
