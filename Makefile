@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/shelfbiquad.toml
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all setup demo test unit logic-bench layout-rules signoff typical-code plots clean
+.PHONY: all setup demo test unit logic-bench layout-rules signoff typical-code plots flow cal-noise clean
 
 all: test
 
@@ -54,6 +54,24 @@ signoff: setup gds
 typical-code: setup
 	-$(SIM) cal --corner tt --samples 0 --at temp=27,70
 	$(PYTHON) scripts/typical_code.py build/signoff/shelfbiquad.sim.cal/spec/cal benches/typical_code.inc
+
+# ---- logic ----------------------------------------------------------------------
+
+# The calibration logic through the stock OpenROAD flow, routed and timed at
+# the slow and fast corners (2 cores unless NUM_CORES says otherwise).
+flow: setup
+	SIGNOFF_DIR=$(CURDIR)/build/flow bash benches/flow.sh
+
+# Calibration on the model with a decision's noise at the detector's latch,
+# one run a seed. The default size is an estimate by hand, not a .noise run:
+# kT/C of the four 296 fF coupling-capacitor samples of a decision (0.24 mV)
+# with the filter's output noise in two samples half a period apart, taken
+# as the second cut's LP noise of 192 uVrms each (0.27 mV).
+DECISION_NOISE_MV ?= 0.36
+NOISE_SEEDS       ?= 50
+
+cal-noise: setup
+	$(PYTHON) tests/logic/sbq_cal_noise.py build/cal-noise --sigma-mv $(DECISION_NOISE_MV) --seeds $(NOISE_SEEDS)
 
 # ---- layout -------------------------------------------------------------------
 

@@ -2,7 +2,7 @@
 * sbq_cal_model.cir              calibration logic around the biquad model
 * ==========================================================================
 * Included by the model bench after the case's .param lines (vdd, period,
-* first_rise, amplitude, lag, vos, shift, en and mode sources) and the kit's
+* first_rise, amplitude, lag, vos, shift; en, mode and vnoise sources) and the kit's
 * MOS corner, with sbq_cal.vvp and sbq_biquad.osdi in the run folder.
 
 * ---- supplies and signal ground ------------------------------------------
@@ -44,7 +44,8 @@ cload   out 0 50f
 * delayed by the lag of CC2's Z2 path and OUT's pole, as the lag replica
 * does. The latch strobes 3 us after t2 and keeps DEC until the next
 * strobe: DEC is high while OUT(t2) - OUT(t1) + vos is positive, which is
-* fp below the reference (a code too low).
+* fp below the reference (a code too low). The case's source vnoise adds
+* to the latch's input (0 V, or a decision's noise).
 vs1     s1 0 pulse(0 1 {first_rise + lag + 4u} 20n 20n {period/2 - 4u - 20n} {period})
 vs2     s2 0 pulse(0 1 {first_rise + lag + 4u} 20n 20n {period - 4u - 20n} {period})
 vst     st 0 pulse(0 1 {first_rise + lag + 3u} 20n 20n 0.5u {period})
@@ -54,7 +55,7 @@ rh1     h1 out 1T                       $ leak over a hold: 1 s time constant
 bh2     h2 0 i = 1e-4 * v(s2) * (v(h2) - v(out))
 ch2     h2 0 1p
 rh2     h2 out 1T
-bdq     dq 0 i = 1e-4 * v(st) * (v(dq) - {vdd/2} * (1 + tanh((v(h2) - v(h1) + {vos}) / 1u)))
+bdq     dq 0 i = 1e-4 * v(st) * (v(dq) - {vdd/2} * (1 + tanh((v(h2) - v(h1) + {vos} + v(vnoise)) / 1u)))
 cdq     dq 0 1p
 rdq     dq 0 1T
 rdec    dq dec 1k

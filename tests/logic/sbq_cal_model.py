@@ -81,6 +81,16 @@ def detector_input(params, code, shift_pct, vos, fp_hz=None):
     return -AMPLITUDE * gain * math.sin(2 * phase) + vos
 
 
+def held_fp(params, code, shift_pct):
+    """The model's fp at a held code, Hz: the half-LSB branch puts it midway in conductance
+    between CODE and the next (the model extrapolates above code 63)."""
+    g = 1 / params["rx"][code]
+    step = (1 / params["rx"][code + 1] - g) if code < 63 else (g - 1 / params["rx"][62])
+    g += step / 2
+    return (math.sqrt(params["b2a"] / (params["rx2_rel"] * params["c1"] * params["c2"])) * g
+            / (2 * math.pi) * (1 + shift_pct / 100))
+
+
 def search(params, shift_pct, vos):
     """Code held by an exact 6-bit search (DEC high keeps a bit), and its least margin in LSB."""
     code = 0
@@ -174,7 +184,7 @@ SIGNALS = ("code0", "code1", "code2", "code3", "code4", "code5", "half",
            "en_b1a", "en_b2b", "en_b3a", "cmp_en", "done")
 
 
-def deck(kit, params, shift_pct, vos, mode, en, checks, stop):
+def deck(kit, params, shift_pct, vos, mode, en, checks, stop, noise="vnoise vnoise 0 0", control=()):
     pwl = " ".join(f"{t - 1e-6:.9g} {VDD * (1 - level)} {t:.9g} {VDD * level}" for t, level in en)
     lines = [
         "sbq_cal around the biquad model",
@@ -188,8 +198,10 @@ def deck(kit, params, shift_pct, vos, mode, en, checks, stop):
         f"vm0 m0_s 0 {VDD * (mode & 1)}",
         f"vm1 m1_s 0 {VDD * (mode >> 1 & 1)}",
         f"vm2 m2_s 0 {VDD * (mode >> 2 & 1)}",
+        noise,
         ".option method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13",
         ".control",
+        *control,
         f"tran 0.1u {stop:.9g} 0 0.5u",
     ]
     for index, (time, _name, _expect) in enumerate(checks):

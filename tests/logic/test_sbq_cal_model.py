@@ -174,3 +174,39 @@ def test_judge_unknown_and_missing():
     del values["code3"]
     with pytest.raises(RuntimeError):
         bench.judge(log_of(values), checks, 0b101, 42)
+
+
+# ---- fp at a held code, and the noise run's spread -----------------------------------
+
+def test_held_fp_known():
+    # conductance midway between codes 20 and 21: fp = 20 kHz x (1 + 1.01) / 2
+    params = table()
+    assert close(bench.held_fp(params, 20, 0.0), F * 2.01 / 2)
+    assert close(bench.held_fp(params, 20, 10.0), 1.1 * F * 2.01 / 2)
+    assert close(bench.held_fp(params, 63, 0.0), F * (1.01 ** 43 + 1.01 ** 42 * 0.01 / 2))
+    assert not close(2 * bench.held_fp(params, 20, 0.0), F * 2.01 / 2)
+    assert not close(bench.held_fp(params, 20, -10.0), 1.1 * F * 2.01 / 2)
+
+
+def test_fp_error_known():
+    import sbq_cal_noise as noise
+    params = table()
+    assert noise.fp_error_pct(params, 20, 0.0) == pytest.approx(0.5, abs=1e-9)
+    assert noise.fp_error_pct(params, 19, 0.0) == pytest.approx((2.01 / 2 / 1.01 - 1) * 100, abs=1e-9)
+    assert noise.fp_error_pct(params, 19, 0.0) < 0
+    assert noise.fp_error_pct(params, 20, 0.0) != pytest.approx(1.0, abs=1e-3)
+    assert noise.fp_error_pct(params, 20, 0.0) != pytest.approx(-0.5, abs=1e-3)
+
+
+def test_spread_known():
+    import sbq_cal_noise as noise
+    for errors in ([1.0, -1.0, 3.0], [3.0, -1.0, 1.0]):
+        least, greatest, mean, sigma = noise.spread(errors)
+        assert (least, greatest) == (-1.0, 3.0)
+        assert mean == pytest.approx(1.0)
+        assert sigma == pytest.approx(2.0)
+        assert sigma != pytest.approx(4.0)
+    with pytest.raises(ValueError):
+        noise.spread([0.5])
+    with pytest.raises(ValueError):
+        noise.spread([])
