@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/shelfbiquad.toml
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all setup demo test unit logic-bench layout-rules signoff typical-code plots model decision-noise clean
+.PHONY: all setup demo test unit logic-bench layout-rules signoff typical-code plots model flow decision-noise cal-noise clean
 
 all: test
 
@@ -76,6 +76,22 @@ decision-noise: setup gds
 	  'deck = "benches/decision_noise.sp"' 'post = "python3 -m sbq.post decision"' > build/records/decision_noise.toml
 	signoff sim build/records/decision_noise.toml decision_noise --corner tt,ss_hot,ff_hot --samples 0 \
 	  -j 3 --out build/records/decision_noise
+
+# ---- logic ----------------------------------------------------------------------
+
+# The calibration logic through the stock OpenROAD flow, routed and timed at
+# the slow and fast corners (2 cores unless NUM_CORES says otherwise).
+flow: setup
+	SIGNOFF_DIR=$(CURDIR)/build/flow bash benches/flow.sh
+
+# Calibration on the model with a decision's noise at the detector's latch,
+# one run a seed. The default size is the decision-noise record's figure at
+# tt (dec_noise_uvrms, input-referred, from .noise: make decision-noise).
+DECISION_NOISE_MV ?= 0.985
+NOISE_SEEDS       ?= 50
+
+cal-noise: setup
+	$(PYTHON) tests/logic/sbq_cal_noise.py build/cal-noise --sigma-mv $(DECISION_NOISE_MV) --seeds $(NOISE_SEEDS)
 
 # ---- layout -------------------------------------------------------------------
 
