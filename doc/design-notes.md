@@ -735,3 +735,101 @@ every node to ground (rshunt), as the comparator, lag and br benches have: loops
 conveyor, 2026-12-25 from 20:41 UTC, least margin 67.90 deg at tt, 68.31 ss_cold, 72.16 ss_hot,
 61.76 ff_cold, 61.54 deg at ff_hot, and 63.51 to 68.63 deg at the four crossings; each figure
 within 0.01 deg of the run without rshunt where both ran.
+
+## 12. Fifth cut: the model, the logic through the flow, and the decision noise
+
+**12.1 The Verilog-A model.** model/sbq_biquad.va writes the filter's node equations with ddt:
+three controlled-gain conveyors with R_X, Ba and Bb, C1, C2, R_out and OUT's load, one excess
+pole per conveyor on its Z outputs, and R_X read from a 64-code table at the code, which a bench
+gives as a voltage. benches/model.py builds its parameters at the corner from block decks of the
+IP's own cells and compares its fp with the transistor filter's in LP at code 22 with the half
+LSB (model bench, drawn conveyor's extraction, single runs of 2026-12-26 from 00:07 UTC):
+
+| corner | fp, model | fp, transistors | fp_err_pct | Qp, model | Qp, transistors | run time |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 20.641 kHz | 20.548 kHz | +0.452 | 0.640 | 0.714 | 178 s |
+| ss_cold | 20.887 kHz | 20.764 kHz | +0.591 | 0.640 | 0.721 | 87 s |
+| ss_hot | 16.517 kHz | 16.392 kHz | +0.764 | 0.628 | 0.702 | 174 s |
+| ff_cold | 24.807 kHz | 24.888 kHz | -0.328 | 0.651 | 0.732 | 111 s |
+| ff_hot | 20.209 kHz | 20.205 kHz | +0.020 | 0.641 | 0.716 | 93 s |
+
+- One block deck for the R_X table did not finish: with the DAC, VCM, the whole biquad and the
+  test conveyors in one deck, every code's operating point needed gmin or source stepping (25 to
+  40 s each), and 10 minutes at tt did not cover the 64 codes. Fixed by two decks: the DAC deck
+  gives each Ibias2 line's current at the 64 codes (about a second a code), and the conveyor
+  deck sweeps the same lines over a 25-point current grid in one DC sweep (18 s at tt).
+- The model's Qp reads about 10% under the transistors' at every corner. CC1's own lag from Y
+  to X (2.5 degrees at fp at tt) sits inside the filter's loop and is not in the model. A pole
+  for it lifted the model's Qp to 0.686 but moved its fp to -2.2% of the transistors' at tt, so
+  it was not adopted, and the Qp gap is open.
+- The uncalibrated fp spread carried by the model (fp_sigma_pct 4.56%) is from 10 mismatch
+  samples of the model bench's block decks at tt (19.03 to 21.56 kHz at code 22 with the half
+  LSB; 2026-12-26). Each deck draws its own devices, so the Ibias2 diodes are drawn twice; the
+  br bench's 20 samples of the whole filter at the same code read sigma 4.47% (CI run of
+  2026-12-25 from 20:52 UTC).
+- The planted fault biquad_caps_swapped (C1's and C2's sizes typed into each other's line)
+  lifts the model's Qp to 3.09 (ss_hot) to 3.27 (ff_cold), and the project row model_qp fails
+  at all five corners (model_fit bench, 64 to 73 s a corner).
+
+**12.2 The logic through the OpenROAD flow.** scripts/flow.sh takes sbq_cal through the stock
+flow for ihp-sg13g2 with CORNERS = slow fast, a 50 us clock and a 5% derate on cells and nets;
+benches/flow.sh times the routed block one corner at a time on 6_final.odb and 6_final.spef
+(flow bench, 2 cores, 2026-12-26): 228 cells with 28 flip-flops, 0 violations after detailed
+routing, slack 0.2474 ns at the slow corner and 0.1401 ns at the fast one (both hold; setup
+slack is about 49995 ns), 70 to 79 s.
+- Port delays timed from the wrong edge: after the clock tree, -clock_fall with -reference_pin
+  took the fall at the reference pin, which is CLK's rise because the registers see CLK
+  inverted, so inputs launched half a period early and their hold check meant nothing. After
+  the tree the delays now count from the reference pin alone, whose rise is CLK's fall.
+- With a hold margin of 0.05 ns the fast corner's hold slack timed alone was 0.042 ns (HALF's
+  register to the DONE output). At 0.10 ns the repair added 8 delay cells: 0.140 ns.
+
+**12.3 The logic bench around the model.** The logic in d_cosim drives the model through the
+kit's buffers, and a detector of the bench holds OUT at t1 and t2 (delayed by the design lag of
+CC2's path and OUT's pole, as the lag replica delays them) and decides with an injected offset.
+Seven cases (codes 0, 63, 42 with +0.2 mV, 21 with -0.2 mV, 10, and offsets that move code 31 to
+32 and 32 to 31) reach every bit's both decisions, and each runs a stop before any completed
+code, a full search, EN low after DONE, a stop mid-search and a second search: 42 checks, all
+met (logic bench, 1 min 52 s on one core). The expected code is an exact 6-bit search on the
+model's own fp table, moved by the case's offset, and a case stops the bench if any trial lies
+within 0.3 LSB of its threshold, so a correct search is never called wrong.
+- The +-0.2 mV cases first put a trial 0.13 LSB from its threshold, because the reference had
+  been centred without the case's offset; the centring now includes it.
+- One case stopped EN at edge 19, after the search had finished (6 + 12 + 1 cycles): the case
+  was wrong, not the logic. Stops before DONE now come at edges 3 to 18.
+- The planted fault sar_bit_not_cleared (the next trial bit set without loading the decided
+  code) gives 348 failed checks, 24 of them on the model.
+
+**12.4 The noise of a decision (second review S1, plan review R21).** benches/decision_noise.sp
+estimates it from .noise in the detector's two held states, with the filter in iBP at code 22
+and the half-LSB branch off: CLK high (auto-zero and sampling closed) gives the noise that
+auto-zero stores on the preamp's gates at t1; CLK low (sampling closed) gives the density on
+the coupling capacitors' input plates, whose change from t1 to t2 enters the decision. sbq.post
+refers both to the detector's input by their gains at 20 kHz and divides by the input's change
+for 1% of fp (decision_noise bench, make decision-noise, 2026-12-26):
+
+| corner | plates, input-referred | gates, input-referred | a decision | per 1% of fp | sigma a decision |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.664 mV | 0.727 mV | 0.985 mV | 0.388 mV | 2.54% |
+| ff_hot | 0.638 mV | 0.781 mV | 1.009 mV | 0.258 mV | 3.92% |
+| ss_hot | no operating point in the CLK-high state ("timestep too small" in the transient start) | | | | |
+
+- The plates' term is broadband: the density at the detector's input is 700 nV/sqrt(Hz) at
+  20 kHz, 500 at 100 kHz and 230 at 1 MHz. It is the lag replica's follower (an sbq_ota at tens
+  of nA with its 0.29 pF output capacitor, whose bandwidth is the lag it replicates) with the
+  filter's own output noise. The gates' term is the preamp's noise in its unity-gain auto-zero
+  loop, mostly between 1 and 10 MHz.
+- The first operating points were false: Newton and its stepping left VCM 136 mV high with the
+  filter dead (a gain of 2e-4 at 20 kHz), so the first figures were of a dead filter. The bench
+  now starts with a transient operating point at a 0.05 us step (optran); 0.1 us stopped in the
+  CLK-high state.
+- The calibration on the model with that noise (make cal-noise: 0.985 mVrms a decision at the
+  detector's latch, seeded trrandom, the model's design values, the reference midway in code
+  22's step, 50 seeds, 2026-12-26) held codes 19 to 25: fp error -6.45% to +6.46%, mean
+  +0.09%, sigma 3.25%. Six of the 50 runs end more than 5% off, so with the systematic terms the
+  fp error budget is not within 5% at tt. Repeating the last decisions within the 32-cycle
+  row (room for about five more) was not tried on the model; averaging five decisions would
+  lower the noise of one bit by at most sqrt(5), not of all six. The noise a decision must come
+  down about three times: the replica's follower and the detector's coupling and hold capacitors scaled up
+  together (kT/C and the follower's noise fall with their capacitance at the same lag and the
+  same coupling ratio), which no cut has built. decision_noise stays in signoff/pending.
