@@ -26,6 +26,12 @@ demo: setup
 	-$(SIM) cal --corner tt --samples 0
 	$(PYTHON) scripts/plot_cal.py build/signoff/shelfbiquad.sim.cal/spec/cal/tt doc/cal_tt.png
 
+# Datasheet plots and tables from the last `signoff run` of the whole IP (its
+# spec folder): the five modes, the noise density and the model's tuning table.
+plots: setup
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/shelfbiquad/spec doc
+	$(PYTHON) scripts/plot_table.py build/signoff/shelfbiquad/spec doc/code_table.png
+
 # ---- tests ------------------------------------------------------------------
 
 test: setup unit logic-bench layout-rules signoff
