@@ -4,6 +4,7 @@
 .include cells/sbq_ota.spice
 .include cells/sbq_latch.spice
 .include cells/sbq_comparator.spice
+.include cells/sbq_vcm.spice
 
 * More operating-point iterations: at ss_cold the default limits ended every
 * stepping method unconverged, and the AC of the CMFB loop then ran on a wrong point.
@@ -11,10 +12,11 @@
 * junctions tie down: at ss_cold no operating point converged until every
 * node got 1e12 ohm to ground (ngspice's rshunt, 0.6 pA at mid-supply).
 .option itl1=1000 itl6=200 rshunt=1e12
-* Trapezoidal integration: with gear the transient stopped at ss_cold at a strobe
-* edge ("timestep too small" at vcm, 517.6 us); with trap it runs at every corner,
-* and its figures at the other corners lie close to gear's (design note 10.10).
-.option method=trap
+* Integration is the sign-off's own (gear). With VCM from an ideal source behind
+* 10 kohm and a 25 um MIM, gear stopped at ss_cold at a strobe edge and trap at
+* clock edges under mismatch and at slow MOS with fast passives ("timestep too
+* small" at vcm). With sbq_vcm feeding VCM, trap stopped there at a t1 edge
+* (75 us, at a node of sbq_vcm's divider) and gear ran through.
 
 .param amp = 15m
 .param fclk = 20k
@@ -28,9 +30,10 @@
 * ---- supplies ---------------------------------------------------------------
 vdd   vdd   0    {vdd}
 vddc  vddc  0    {vdd}
-vcms  vcms  0    {vdd/2}
-rcm   vcms  vcm  10k
-xcdcm vcm   0    cap_cmim w=25u l=25u
+* VCM from the IP's own reference, sbq_vcm on PB as the IP has it on IREF.
+* An ideal source behind 10 kohm and a 25 um MIM stopped the transient at
+* switch edges at vcm (mismatch samples, slow MOS with fast passives).
+xvcm  vcm   pb   vdd  0    sbq_vcm
 
 * ---- PB: 100 nA out of a four-unit diode bank -----------------------------------
 xpr1  pb    pb   vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
