@@ -210,7 +210,14 @@ foreach k 5 6 7 8 9 10
     let az_move_mv = abs(gb - ga)*1e3
   end
 end
+* offset before auto-zero: in the unity-gain auto-zero loop the preamp's gates
+* settle to its input offset, read 0.1 us before the t1 of cycle 5
+meas tran tf_az when v(clk)=0.5*v(vdd) fall=5
+let t_az = tf_az - 0.1u
+meas tran gd_az find gd at=$&t_az
+let preamp_offset_mv = gd_az*1e3
 echo "info: az_move_mv = $&az_move_mv"
+echo "preamp_offset_mv = $&preamp_offset_mv"
 echo "resid_offset_mv = $&resid_offset_mv"
 echo "strobe_margin_us = $&strobe_margin_us"
 echo "sign_ok = $&sign_ok"

@@ -8,12 +8,14 @@ IP runs from 1.08 to 1.32 V over 0 to 70 C. The filter is the controlled-gain cu
 differential difference current conveyor biquad of "New Reconfigurable Universal SISO Biquad Filter
 Implemented by Advanced CMOS Active Elements" (SMACD 2018), built here from subthreshold OTAs.
 
-This is the fourth cut on transistors. The OTA's mirrors are sized for noise and matching, the
-filter's impedance is scaled by two, a replica of the low-pass path's lag sits ahead of the
-detector, VCM is stiff, and the conveyor is drawn: every bench, the whole-circuit calibration
-bench included, simulates its three instances from the extracted layout. Several rows of the
-specification are still open. Section 2 lists every figure with its run, and signoff/pending
-lists what is open and why.
+This is the fifth cut. The analog cells are the fourth cut's: the OTA's mirrors are sized for
+noise and matching, the filter's impedance is scaled by two, a replica of the low-pass path's lag
+sits ahead of the detector, VCM is stiff, and the conveyor is drawn, so every bench, the
+whole-circuit calibration bench included, simulates its three instances from the extracted
+layout. The fifth cut adds the Verilog-A model with its bench, the calibration logic through the
+stock OpenROAD flow, the logic bench around the model, an estimate of each calibration decision's
+noise, and the datasheet (doc/datasheet.md). Several rows of the specification are still open.
+Section 2 lists every figure with its run, and signoff/pending lists what is open and why.
 
 ## 1. Block diagram
 
@@ -93,9 +95,11 @@ are in signoff/pending with their reasons.
 | detector preamp gain; off current | at least 40 dB; at most 10 nA | 43.99 (ss_hot) to 45.96 dB (ff_cold); 0.21 (ss_cold) to 8.60 nA (ff_hot) | comparator bench, schematic | met |
 | detector under mismatch | 10 samples | residual 0.014 to 0.248 mV in samples 1 to 8, sign wrong in samples 4, 5 and 7; samples 9 and 10 stop at switch edges | comparator bench, schematic | open |
 | drawn conveyor: DRC, LVS, X loop | zero errors, match, 60 deg | 0 errors, match, 85.7 to 87.0 deg | `signoff run signoff/sbq_conveyor.toml`, extracted | SIGNOFF PASS |
-| logic bench; reset test | 0 failed checks; 0 unknown outputs | 0; 0 | logic bench, Icarus | met |
-| model fp against transistors | within 3% | not built | - | open |
-| logic through the OpenROAD flow | routed, no negative slack | not built | - | open |
+| logic bench; reset test | 0 failed checks; 0 unknown outputs | 0 (Icarus, and 42 checks of the calibration of the model in d_cosim); 0 | logic bench, Icarus and model | met |
+| model fp against transistors, same code | within 3% | -0.33 (ff_cold) to +0.76% (ss_hot) | model bench, model against extracted | met |
+| model Qp at the typical code | 0.601 to 0.813 | 0.628 (ss_hot) to 0.651 (ff_cold); the transistors read 0.702 to 0.732 | model_fit bench, model | met |
+| logic through the OpenROAD flow: violations; slack slow, fast (5% derate) | 0; at least 0 ns | 0; 0.247 ns; 0.140 ns (hold) | flow bench | met |
+| noise of one calibration decision | within the 5% fp budget with the systematic terms | 0.985 mVrms at the detector's input at tt, 2.54% of fp a decision; 50 seeds on the model: fp sigma 3.25%, 6 of 50 more than 5% off | decision_noise bench (.noise estimate) and make cal-noise (model), records | open |
 
 The drawn conveyor is 778 x 61 um (47,628 um2) with 1.62 pF of extracted wiring; doc/sbq_conveyor_layout.png
 shows it. Its input pairs and 1:1 mirrors are common-centroid with dummies, and OTAs 4, 5 and 6
@@ -151,15 +155,26 @@ Two commands do all set-up and run the IP:
 | `make demo` | calibrates sbq_top at the typical corner, prints code, cycles and fp, and writes doc/cal_tt.png |
 | `make test` | measurement tests, the logic benches, the layout-rule script on the drawn conveyor, then `signoff run` of signoff/sbq_conveyor.toml and signoff/shelfbiquad.toml |
 
-The project needs ngspice, Icarus Verilog, Magic, netgen, KLayout and `signoff`, the sign-off
-command of this design flow, on the path, and the IHP SG13G2 kit under $PDK_ROOT. `make gds`
+The project needs ngspice, Icarus Verilog, OpenVAF, OpenROAD with Yosys, Magic, netgen, KLayout
+and `signoff`, the sign-off command of this design flow, on the path, the IHP SG13G2 kit under
+$PDK_ROOT and OpenROAD-flow-scripts under $FLOW_HOME. `make gds`
 draws the conveyor (layout/sbq_conveyor.tcl) into build/gds; the GDS is never committed. Python packages are installed from
 requirements.txt. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
+Records too long for CI are make targets, whose results are in the design notes (section 12)
+and the datasheet:
+
+| command | what it does |
+| --- | --- |
+| `make decision-noise` | estimates the noise of one calibration decision from .noise at tt, ss_hot and ff_hot |
+| `make cal-noise` | calibrates the model with that noise at the detector, over 50 seeds, and prints the fp spread |
+| `make flow` | takes the calibration logic through the stock OpenROAD flow alone |
+| `make plots` | draws the datasheet's plots from the last `signoff run` |
+
 `make typical-code` reruns the calibration at tt, 27 C and 70 C, and writes the typical
 calibrated codes that the band-reject, ripple, distortion and noise benches use into
-benches/typical_code.inc (22 and 31 on this cut).
+benches/typical_code.inc (22 and 30 on this cut).
 
 ## 6. Layout of the repository
 
@@ -169,6 +184,8 @@ benches/typical_code.inc (22 and 31 on this cut).
 | layout/     | Magic Tcl script of the drawn conveyor, its GDS post-step, PNG render |
 | scripts/    | typical code, crossing runs, the layout-rule script (LU.b, wide-line spacing) |
 | rtl/        | calibration logic and its d_cosim wrapper                           |
+| model/      | Verilog-A model of the biquad                                       |
+| flow/       | the logic's OpenROAD flow settings, constraints and timing script   |
 | benches/    | ngspice benches and the whole-circuit calibration bench             |
 | sbq/        | measurements of fp, Qp, notch, mode shape, THD and noise shares; the command benches' ngspice runner and typical-code reader |
 | tests/      | measurement and layout-rule tests, logic benches, planted faults    |

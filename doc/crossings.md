@@ -354,3 +354,25 @@ schematics:
 VCM is the last node to settle at every crossing, and with the 1 ms ramp every node has settled
 within 1 mV of its final value by the end of the ramp (0 us after it). The start-up row is met
 at all four crossings on this cut.
+
+The comparator bench changed after those runs: VCM now comes from sbq_vcm, as the IP feeds its
+detector, and the bench integrates with the sign-off's gear rule in place of trapezoidal
+integration (design notes, section 12.5). It ran again at the four crossings on 2026-12-26 from
+00:51 UTC, one run at each crossing side by side, without its mismatch samples:
+
+    signoff sim build/crossings5c/crossings.toml comparator --corner X --samples 0 -j 1
+        --out build/crossings5c/comparator.X
+
+| bench | figure | row | X1 | X2 | X3 | X4 |
+| ----- | ------ | --- | -- | -- | -- | -- |
+| comparator | resid_offset_mv | detector_offset, at most 0.2 mV | 0.053 | 0.0076 | 0.109 | 0.0357 |
+| comparator | sign_ok | detector_sign, at least 1 | 0 (missed) | 1 | 1 | 1 |
+| comparator | preamp_gain_db | detector_gain, at least 40 dB | 47.05 | 43.02 | 44.93 | 45.47 |
+| comparator | idd_off_na | detector_off, at most 10 nA | 0.37 | 6.04 | 2.63 | 0.31 |
+| comparator | strobe_margin_us | strobe_margin, at least 3 us | 12.32 | 18.02 | 16.84 | 14.25 |
+
+The bench now runs at X4. At X1 (slow MOS at 0 C and 1.32 V) the sign row is missed: in the
+third of the four sign cycles the preamp's output was -59 mV at its strobe and DEC read high,
+the latch deciding against the preamp as in the mismatch samples of design note 12.5 (the slow
+strobe edge lets the latch's second stage decide). The earlier pass with trapezoidal
+integration read the sign right at X1. The miss is listed in signoff/pending under crossings.

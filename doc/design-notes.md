@@ -833,3 +833,47 @@ for 1% of fp (decision_noise bench, make decision-noise, 2026-12-26):
   down about three times: the replica's follower and the detector's coupling and hold capacitors scaled up
   together (kT/C and the follower's noise fall with their capacitance at the same lag and the
   same coupling ratio), which no cut has built. decision_noise stays in signoff/pending.
+
+**12.5 The comparator bench's stops.** Every stop of the comparator bench under mismatch and
+at the crossing X4 named its node vcm, then an ideal source behind 10 kohm and a 25 um MIM. In
+saved waveforms of the X4 deck the run stopped at 475.012 us, 12 ns into a falling CLK edge (t1),
+while vcm had moved 2.2 uV and its source current 0.2 nA: nothing at vcm was fast or large.
+With VCM from sbq_vcm, as the IP feeds its detector, trapezoidal integration stopped at 75.009
+us at a t1 edge again, now naming a node of sbq_vcm's divider that no switch reaches (with
+itl4 = 100 as well), while the sign-off's own gear integration ran through. The stops were the
+trapezoidal rule at the clock edges; the bench now takes VCM from sbq_vcm and integrates with
+gear, which undoes the choice of 10.10. Comparator bench, schematic detector, single runs of
+2026-12-25 and 26: tt 0.0349 mV, right sign, 45.40 dB, 0.79 nA, 15.27 us; ss_cold 0.0318 mV,
+right sign, 45.61 dB, 0.20 nA, 12.52 us; X4 0.0357 mV, right sign, 45.47 dB, 0.31 nA, 14.25
+us (a direct ngspice run of the deck that `signoff sim` wrote for X4).
+
+With 10 mismatch samples at tt (comparator bench, `--samples 10 -j 2`, 2026-12-25 23:56 to
+2026-12-26 00:45 UTC) every sample ran through: residual 0.003 to 0.400 mV (samples 4 and 7
+over 0.2 mV), the sign wrong in samples 1, 5, 6, 7 and 10, strobe margin 14.28 to 16.11 us, off
+current 0.78 to 0.81 nA. Traced in waveforms of each wrong sample's own deck (the preamp's
+output 50 ns before the strobe, the latch's decision 0.5 us after):
+- In samples 1, 5, 6 and 10 the preamp's output had the right sign by 15 to 48 mV, and the
+  latch decided against it. In sample 1 the strobe rises at only about 30 mV/ns; both
+  first-stage nodes of the latch fall below 0.2 V while the second stage's tail is still turning
+  on, so the first stage's difference is lost and the second stage's minimum devices decide.
+  No decision flipped after it was made, so these are the circuit's, not the solver's.
+- In samples 7 and 4 the preamp's own output had the wrong sign (residual 0.40 and 0.26 mV),
+  from the mismatch of the switches' channel charge; in sample 4 the latch's offset cancelled it.
+- Attempt, not kept: two more inverters square the latch's clock (placed last in
+  sbq_comparator, so that every earlier device keeps its mismatch draw). In sample 1's own deck
+  (to 440 us) every decision then followed the preamp (+21, +64, -22, -21 and +65 mV). It was
+  not run on the other samples, the corners, the off current (ff_hot reads 8.60 of 10 nA, and
+  the two gates sit on the detector's supply) or the calibration, so the cell is unchanged.
+
+**12.6 fp under mismatch, third attempt.** The auto-zero load on the lag replica (11.4) is
+removed rather than compensated: a 210 fF load switched onto the detector's input and its
+VCM-side replica while auto-zero is open gives the input about 296 fF in both phases. Alone
+it lags the t2 sample by about 1.3 degrees more, beyond what the replica's capacitor can give
+back, since R_out's replica (about 450 kohm) and the follower's 1/gm (about 400 kohm) then set
+the lag, so it was not run alone. With two sbq_ota followers in parallel and the R_out
+replica at 38.25 um on both sides (the replica's xrs, the detector's xrrep and the comparator
+bench's source network, so that switch charge still splits alike) and the replica's capacitor
+kept at 14 um, the lag bench at tt (trial copy, 2026-12-26 00:45 UTC) read cal_zero +0.893%,
+lag_rep 1.203 degrees, fp 20.56 kHz and the zero at 20.744 kHz, which leaves room for OUT's
+0.56 degrees of compression. The other corners, the comparator bench and the calibration were
+not run on it, so fp_cal_mismatch was not measured on this change and the cells are unchanged.
