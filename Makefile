@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/shelfbiquad.toml
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all setup demo test unit logic-bench layout-rules signoff typical-code plots model flow decision-noise cal-noise clean
+.PHONY: all setup demo test unit logic-bench layout-rules signoff typical-code plots model flow decision-noise cal-noise load-sweep model-codes clean
 
 all: test
 
@@ -98,6 +98,25 @@ NOISE_SEEDS       ?= 50
 
 cal-noise: setup
 	$(PYTHON) tests/logic/sbq_cal_noise.py build/cal-noise --sigma-mv $(DECISION_NOISE_MV) --seeds $(NOISE_SEEDS)
+
+# Calibration on the model (its design values) with OUT's load swept, the
+# reference where the specification's 50 fF holds code 22 mid-step, no offset;
+# design review R4. One run a load, then an AC run of the model at the held code.
+LOADS_FF ?= 0 50 100 200 500
+
+load-sweep: setup
+	$(PYTHON) tests/logic/sbq_cal_load.py build/load-sweep --loads-ff $(LOADS_FF)
+
+# The model's calibrated code at each corner, with the corner's card from a
+# sign-off run's spec folder, beside the code that the transistor calibration
+# held at that corner in the same run; design review R5. {corner} is filled in.
+SPEC        ?= build/signoff/shelfbiquad/spec
+MODEL_CARDS ?= $(SPEC)/model/{corner}/model_params.inc
+CAL_LOGS    ?= $(SPEC)/cal/{corner}/command.log
+
+model-codes: setup
+	$(PYTHON) tests/logic/sbq_cal_corners.py build/model-codes --spec $(SPEC) \
+	  --card '$(MODEL_CARDS)' --log '$(CAL_LOGS)'
 
 # ---- layout -------------------------------------------------------------------
 

@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from sbq import runner  # noqa: E402
+from sbq import measure, runner  # noqa: E402
 
 MODEL = ROOT / "model" / "sbq_biquad.va"
 DECK = ROOT / "tests" / "logic" / "sbq_cal_model.cir"
@@ -246,6 +246,120 @@ def judge(log, checks, mode, held):
         if bits["cmp_en"] != 0 or pins != mode:
             failures.append(f"{name}: cmp_en {bits['cmp_en']} mode pins {pins:03b}, expected 0 and {mode:03b}")
     return failures
+
+
+# ---- the bench with another load or parameter card ------------------------------------
+
+MODEL_LINE = ".model  biquad sbq_biquad (vdd={vdd} fp_shift_pct={shift})"
+LOAD_LINE = "cload   out 0 50f"
+CARD_HEAD = re.compile(r"^\.model\s+sbq_biquad_fit\s+sbq_biquad\s*$")
+CARD_LINE = re.compile(r"^\+\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def card_values(text):
+    """Every parameter of a model card (.model sbq_biquad_fit sbq_biquad, one '+ name = value'
+    a line, '*' comments), in order; any other line, a repeated name or no header fails."""
+    values = {}
+    header = False
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if CARD_HEAD.match(line) and not header:
+            header = True
+            continue
+        match = CARD_LINE.match(line)
+        if not header or not match or match.group(1) in values:
+            raise ValueError(f"card line {number} not understood: {line}")
+        values[match.group(1)] = float(match.group(2))
+    if not header:
+        raise ValueError("card has no .model sbq_biquad_fit sbq_biquad line")
+    return values
+
+
+def card_parameters(values):
+    """The search's parameters and code table from a card's values, as model_parameters
+    gives them from the model's defaults."""
+    missing = [name for name in PARAMETERS + tuple(f"rx_c{k}" for k in range(64)) if name not in values]
+    if missing:
+        raise ValueError(f"card has no parameter {missing[0]}")
+    params = {name: values[name] for name in PARAMETERS}
+    params["rx"] = [values[f"rx_c{k}"] for k in range(64)]
+    return params
+
+
+def circuit(model_line, load):
+    """The bench's circuit text with its model line and OUT's 50 fF load replaced: MODEL_LINE
+    as given, the load as LOAD farad (none at 0)."""
+    text = DECK.read_text()
+    cap = f"cload   out 0 {load:.6g}" if load > 0 else "* no load on OUT"
+    for old, new in ((MODEL_LINE, model_line), (LOAD_LINE, cap)):
+        if text.count(old) != 1:
+            raise ValueError(f"{DECK.name} holds '{old}' {text.count(old)} times, not once")
+        text = text.replace(old, new)
+    return text
+
+
+def calibrate(folder, name, params, shift_pct, vos, text, mode=0b001):
+    """One search from EN's first rise with the circuit TEXT (written as FOLDER/NAME.cir), the
+    detector's lag that of PARAMS with the design load; returns the code held after 32 cycles
+    and the run's time reversals, or fails when a pin is unknown or DONE or HALF is low."""
+    cir = folder / f"{name}.cir"
+    cir.write_text(text)
+    en = [(falling(1) + 0.37 * PERIOD, 1)]
+    checks = [(falling(1 + MAX_CYCLES) + 0.25 * PERIOD, "held", "held")]
+    stop = falling(2 + MAX_CYCLES)
+    lines = deck(runner.KIT, params, shift_pct, vos, mode, en, checks, stop).splitlines()
+    include = f".include {DECK}"
+    if lines.count(include) != 1:
+        raise ValueError(f"the deck includes {DECK.name} {lines.count(include)} times, not once")
+    lines[lines.index(include)] = f".include {cir}"
+    log = runner.ngspice(folder, f"{name}.sp", "\n".join(lines), timeout=600, forgiven=runner.REVERSAL)
+    bits = {signal: level(log, f"c0_{signal}") for signal in SIGNALS}
+    if None in bits.values() or bits["done"] != 1 or bits["half"] != 1:
+        raise RuntimeError(f"{name}: no held code ({bits})")
+    return sum(bits[f"code{k}"] << k for k in range(6)), runner.reversals(log)
+
+
+def lowpass_fp(folder, name, model_line, shift_pct, code, load):
+    """fp and Qp of the model in LP at CODE with the half LSB, as the model bench fits them
+    (sbq.measure.lowpass_pole): IN through 10 kohm, VCM through the bench's 1 kohm, OUT on LOAD
+    farad (none at 0). MODEL_LINE names the model 'biquad'."""
+    cap = f"cload  out 0 {load:.6g}" if load > 0 else "* no load on OUT"
+    b1a, b2b, b3a = measure.MODES["lp"]
+    text = f"""{name}: the biquad model in LP at code {code} with the half LSB
+.param vdd={VDD} shift={shift_pct:.6f}
+{model_line}
+vcm_s  vcm_s 0 {VDD / 2}
+rvcm   vcm_s vcm 1k
+vcode  code 0 {code + 0.5}
+ve1    e1 0 {VDD * b1a}
+ve2    e2 0 {VDD * b2b}
+ve3    e3 0 {VDD * b3a}
+vin    in_s 0 dc {VDD / 2} ac 1
+rin    in_s in 10k
+{cap}
+nbq    in out vcm code e1 e2 e3 biquad
+.control
+ac dec 50 500 125k
+wrdata {name}.dat re(v(out)) im(v(out))
+.endc
+.end
+"""
+    (folder / f"{name}.dat").unlink(missing_ok=True)
+    runner.ngspice(folder, f"{name}.sp", text, timeout=600)
+    return measure.lowpass_pole(*measure.read_ac(folder / f"{name}.dat"))
+
+
+def prepare(folder):
+    """Compiles the model and the logic into FOLDER and writes its .spiceinit."""
+    if not MODEL.is_file():
+        raise FileNotFoundError(f"no model at {MODEL}")
+    subprocess.run(["openvaf", "-o", str(folder / "sbq_biquad.osdi"), str(MODEL)], check=True,
+                   stdout=subprocess.DEVNULL)
+    subprocess.run(["iverilog", "-g2012", "-s", "sbq_cal_cosim", "-o", str(folder / "sbq_cal.vvp"),
+                    str(ROOT / "rtl" / "sbq_cal_cosim.sv"), str(ROOT / "rtl" / "sbq_cal.sv")], check=True)
+    runner.spiceinit(folder, extra=[f"osdi '{folder / 'sbq_biquad.osdi'}'"])
 
 
 def main():
