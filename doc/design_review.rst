@@ -44,12 +44,15 @@ The first review found nine faults, R1 to R9.
      - Lag from V1 to OUT and the detector biases the calibration by 6 to 7.5%.
      - high
      - OUT load at most 50 fF, R_out narrow, internal poles high.
-     - cal bench at every corner, rows fp_cal and function_tt
+     - cal bench at every corner, rows fp_cal and function_tt; make load-sweep on the model
+       (record, design notes 12.7: the code holds from 0 to 100 fF)
    * - R5
      - A plain sign search truncates, ending 0 to 1 LSB below target.
      - medium
      - Half-LSB DAC branch, on at hold (see case S4 below for its polarity).
-     - logic bench (rounded ideal code); dac bench half_lsb
+     - logic bench (rounded ideal code); dac bench half_lsb; make model-codes (record, design
+       notes 12.7: the model's codes stand 6 to 13 below the transistors'; open: pending item
+       model_codes)
    * - R6
      - Sample-switch charge on a floating node gives 5 mV, 14% of fp.
      - high
@@ -90,9 +93,11 @@ The second review found five further cases, S1 to S5.
        at most 30 fF alone add about 0.95 mVrms to a decision, 2.3% of fp, against a 0.21 mV
        step for 0.5%.
      - high
-     - None yet. A budget line is estimated by hand; a larger coupling capacitor is barred by the
-       OUT load limit, and repeated decisions need more cycles than the 32-cycle row leaves.
-     - open: pending item decision_noise
+     - The coupling capacitors are 296 fF behind the lag replica, so they no longer load OUT.
+       The noise a decision is estimated from .noise in the detector's two held states: 0.985
+       mVrms at tt, set by the replica's follower and the preamp's noise that auto-zero stores,
+       not by the coupling capacitors' kT/C alone (design notes 12.4). Not yet within the budget.
+     - decision_noise bench and make cal-noise (records); open: pending item decision_noise
    * - S2
      - The auto-zeroed preamp has no common-mode control, so its outputs drift with mismatch.
      - high
@@ -237,8 +242,15 @@ to R22.
      - The decision-noise allowance broke the 5% budget, and a bench expecting the nearest code
        fails a correct search with an injected offset.
      - high
-     - Left to the model and the logic bench, which come with the model.
-     - open: pending items decision_noise and model
+     - The logic bench around the model computes each case's expected code by an exact search
+       on the model's fp table moved by the offset it injects, and stops a case whose trials lie
+       within 0.3 LSB of a threshold (design notes 12.3). The noise a decision is estimated
+       from .noise (12.4): 0.985 mVrms at the detector's input at tt, 2.54% of fp a decision.
+       Calibrating the model with it over 50 seeds gives an fp sigma of 3.25%, so the budget is
+       not within 5%; the repair (the lag replica's follower and the detector's capacitors
+       scaled up together) is not built.
+     - logic bench (row logic_bench, 42 checks on the model); decision_noise bench and make
+       cal-noise (records); open: pending item decision_noise
    * - R22
      - Work orders that could not be closed: CI green only beside the shared documents, an
        overload recovery without a pass figure, noise settled after the sizes it changes.
@@ -294,7 +306,8 @@ case rests on an estimate that a run contradicts, the run is named.
        on the mirror poles and the decision noise add.
      - medium
      - The search already holds half an LSB at the end (design review S4); the replica residual
-       is printed at every corner; the decision noise is open with the model.
+       is printed at every corner; the decision noise is estimated and does not fit (design
+       notes 12.4).
      - open: pending items decision_noise and fp_cal_mismatch
    * - C5
      - Node A's capacitor to Y1 cancels A's pole for Y1 only: for CC1's Y2 input (the low-pass

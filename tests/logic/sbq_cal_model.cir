@@ -41,11 +41,15 @@ cload   out 0 50f
 
 * ---- detector --------------------------------------------------------------
 * OUT is held at t1 (CLK falling) and at the next rising edge t2, both
-* delayed by the lag of CC2's Z2 path and OUT's pole, as the lag replica
-* does. The latch strobes 3 us after t2 and keeps DEC until the next
-* strobe: DEC is high while OUT(t2) - OUT(t1) + vos is positive, which is
-* fp below the reference (a code too low). The case's source vnoise adds
-* to the latch's input (0 V, or a decision's noise).
+* delayed by the lag of CC2's Z2 path and OUT's pole. That cancels the
+* band-pass path's lag, so the detector balances where the model's node
+* equations put fp at the reference. The built detector does otherwise: its
+* lag replica adds the low-pass path's lag, so that it balances near the
+* low-pass fit's fp, about 15% lower; the codes held here are the node
+* equations', not the transistors'. The latch strobes 3 us after t2 and
+* keeps DEC until the next strobe: DEC is high while OUT(t2) - OUT(t1) +
+* vos is positive, which is fp below the reference (a code too low). The
+* case's source vnoise adds to the latch's input (0 V, or a decision's noise).
 vs1     s1 0 pulse(0 1 {first_rise + lag + 4u} 20n 20n {period/2 - 4u - 20n} {period})
 vs2     s2 0 pulse(0 1 {first_rise + lag + 4u} 20n 20n {period - 4u - 20n} {period})
 vst     st 0 pulse(0 1 {first_rise + lag + 3u} 20n 20n 0.5u {period})

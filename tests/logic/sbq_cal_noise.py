@@ -26,7 +26,8 @@ MODE = 0b001
 
 
 def fp_error_pct(params, code, shift_pct):
-    """fp at the held code against the reference, percent."""
+    """fp of the model's node equations at the held code against the reference, percent (the
+    low-pass fit of the model reads about 15% lower at every code)."""
     return (bench.held_fp(params, code, shift_pct) / F_REF - 1) * 100
 
 

@@ -91,14 +91,15 @@ are in signoff/pending with their reasons.
 | overload recovery, 300 mV step, LP, code 63 | within 1 mV at 300 us | at most 0.0014 mV (OUT) and 0.005 mV (VCM, ss_cold) | overload bench, extracted | met |
 | DAC range: code 0, code 63 over nominal | at most 0.6; at least 1.7 | 0.508 to 0.538; 1.839 to 1.890 | dac bench, schematic | met |
 | DAC monotonic: least step | at least 0 LSB | 0.923 (ff_hot) to 0.984 LSB (ff_cold) | dac bench, schematic | met |
-| detector residual offset; sign at +-0.5% of fp | at most 0.2 mV; right | 0.0038 (ss_hot) to 0.0352 mV (tt), right at all five corners | comparator bench, schematic | met |
-| detector preamp gain; off current | at least 40 dB; at most 10 nA | 43.99 (ss_hot) to 45.96 dB (ff_cold); 0.21 (ss_cold) to 8.60 nA (ff_hot) | comparator bench, schematic | met |
-| detector under mismatch | 10 samples | residual 0.014 to 0.248 mV in samples 1 to 8, sign wrong in samples 4, 5 and 7; samples 9 and 10 stop at switch edges | comparator bench, schematic | open |
+| detector residual offset; sign at +-0.5% of fp | at most 0.2 mV; right | 0.0003 (ss_hot) to 0.0349 mV (tt), right at all five corners | comparator bench, schematic | met |
+| detector preamp gain; off current | at least 40 dB; at most 10 nA | 43.98 (ss_hot) to 45.96 dB (ff_cold); 0.20 (ss_cold) to 8.59 nA (ff_hot) | comparator bench, schematic | met |
+| detector under mismatch | 10 samples: at most 0.2 mV; right sign; at least 3 us | residual 0.003 to 0.400 mV (two samples over 0.2 mV); sign wrong in samples 1, 5, 6, 7 and 10; strobe margin 14.28 to 16.11 us | comparator bench, schematic | open (strobe margin met) |
 | drawn conveyor: DRC, LVS, X loop | zero errors, match, 60 deg | 0 errors, match, 85.7 to 87.0 deg | `signoff run signoff/sbq_conveyor.toml`, extracted | SIGNOFF PASS |
 | logic bench; reset test | 0 failed checks; 0 unknown outputs | 0 (Icarus, and 42 checks of the calibration of the model in d_cosim); 0 | logic bench, Icarus and model | met |
 | model fp against transistors, same code | within 3% | -0.33 (ff_cold) to +0.76% (ss_hot) | model bench, model against extracted | met |
 | model Qp at the typical code | 0.601 to 0.813 | 0.628 (ss_hot) to 0.651 (ff_cold); the transistors read 0.702 to 0.732 | model_fit bench, model | met |
 | logic through the OpenROAD flow: violations; slack slow, fast (5% derate) | 0; at least 0 ns | 0; 0.247 ns; 0.140 ns (hold) | flow bench | met |
+| model's calibrated code against the transistors' | none (a record) | 6 to 13 codes lower at every corner (tt 13 against 22); the bench's detector balances at the model's node-equation fp, not at its low-pass fit as the built replica does | make model-codes, model (record) | open |
 | noise of one calibration decision | within the 5% fp budget with the systematic terms | 0.985 mVrms at the detector's input at tt, 2.54% of fp a decision; 50 seeds on the model: fp sigma 3.25%, 6 of 50 more than 5% off | decision_noise bench (.noise estimate) and make cal-noise (model), records | open |
 
 The drawn conveyor is 778 x 61 um (47,628 um2) with 1.62 pF of extracted wiring; doc/sbq_conveyor_layout.png
@@ -169,6 +170,8 @@ and the datasheet:
 | --- | --- |
 | `make decision-noise` | estimates the noise of one calibration decision from .noise at tt, ss_hot and ff_hot |
 | `make cal-noise` | calibrates the model with that noise at the detector, over 50 seeds, and prints the fp spread |
+| `make load-sweep` | calibrates the model with OUT's load from 0 to 500 fF (design review R4) |
+| `make model-codes` | calibrates the model with each corner's card from a sign-off run, beside the transistors' code (design review R5) |
 | `make flow` | takes the calibration logic through the stock OpenROAD flow alone |
 | `make plots` | draws the datasheet's plots from the last `signoff run` |
 

@@ -825,8 +825,9 @@ for 1% of fp (decision_noise bench, make decision-noise, 2026-12-26):
   CLK-high state.
 - The calibration on the model with that noise (make cal-noise: 0.985 mVrms a decision at the
   detector's latch, seeded trrandom, the model's design values, the reference midway in code
-  22's step, 50 seeds, 2026-12-26) held codes 19 to 25: fp error -6.45% to +6.46%, mean
-  +0.09%, sigma 3.25%. Six of the 50 runs end more than 5% off, so with the systematic terms the
+  22's step, 50 seeds, 2026-12-26) held codes 19 to 25: the fp of the model's node equations
+  -6.45% to +6.46% of the reference, mean +0.09%, sigma 3.25% (12.7 gives how the node
+  equations' fp stands to the low-pass fit's). Six of the 50 runs end more than 5% off, so with the systematic terms the
   fp error budget is not within 5% at tt. Repeating the last decisions within the 32-cycle
   row (room for about five more) was not tried on the model; averaging five decisions would
   lower the noise of one bit by at most sqrt(5), not of all six. The noise a decision must come
@@ -877,3 +878,29 @@ kept at 14 um, the lag bench at tt (trial copy, 2026-12-26 00:45 UTC) read cal_z
 lag_rep 1.203 degrees, fp 20.56 kHz and the zero at 20.744 kHz, which leaves room for OUT's
 0.56 degrees of compression. The other corners, the comparator bench and the calibration were
 not run on it, so fp_cal_mismatch was not measured on this change and the cells are unchanged.
+
+**12.7 Records on the model: OUT's load (R4) and the model's code at each corner (R5).** Both
+are make targets on the model around the logic in d_cosim (tests/logic/sbq_cal_load.py and
+sbq_cal_corners.py), run one calibration at a time on 2026-12-26.
+
+`make load-sweep` (model design values, the reference where 50 fF holds code 22 mid-step, the
+detector's delay fixed at its 50 fF value): 0, 50 and 100 fF hold code 22, 200 and 500 fF hold
+code 23 (each of those two with a trial 0.04 and 0.11 LSB from its threshold). In the node
+equations' fp that is +2.16% from 200 fF on, as OUT's pole, which the detector's delay does not
+follow, lags the band-pass output by 0.54 degrees at 200 fF; the low-pass fit of the model moves
+by at most +1.3% up to 500 fF, since the load also pulls the fit down. Up to the specification's
+50 fF and twice it the code does not move.
+
+`make model-codes` (the model bench's cards of 2026-12-26 00:08 to 00:14 UTC and the cal bench's
+codes of the CI run of 2026-12-25 from 20:52 UTC, which are not the same run): the calibration
+on the model holds codes 13 (tt), 13 (ss_cold), 25 (ss_hot), 6 (ff_cold) and 14 (ff_hot), against
+the transistors' 22, 22, 38, 12 and 23; at those codes the model's low-pass fit reads 11.6 to
+13.4% under 20 kHz, while its node equations' fp lies within -0.8 to +1.3% of it. The logic
+bench's detector delays its two samples by CC2's excess pole and OUT's pole, which cancels the
+band-pass path's lag, so it balances where the node equations put fp at the reference. The
+built detector's lag replica adds the low-pass path's lag instead and balances near the low-pass
+fit's fp, which lies about 15% under the node equations' (the lags of CC2 and CC3 at fp read as a
+lower fit, as for the notch in 10.8). With a 2 degree delay in place of the cancelling one the tt
+card held code 16. A detector in the bench that lags OUT as the built replica does, with a
+prediction of the expected code from the model's own phase, is not built, so the model's code
+does not yet stand beside the transistors', and the record is listed in signoff/pending.
