@@ -52,15 +52,15 @@ four followers, the lag replica and the detector's preamp are all instances of i
 
 ## 2. Results
 
-This cut (the fourth) lowers C1/C2 at the same C1 C2 for Qp on the drawn conveyor, re-centres
-the lag replica, and repairs the detector at ss_cold (design notes, section 11). The figures below
-come from one run of `.ci/run` on a clean clone with ../shared beside it, on 8 cores, started on
-2026-12-25 at 20:52 UTC on commit a64b9c1 (`signoff run signoff/shelfbiquad.toml`, every bench
-at the five corners and its mismatch samples); the commits after it change documents and one comment of
-sbq_biquad only.
+The analog cells are the fourth cut's (design notes, section 11); the fifth adds the model, the
+logic's flow and its bench around the model, the decision-noise estimate and the comparator
+bench's VCM from sbq_vcm (section 12). The figures below come from one run of `.ci/run` on a
+clean clone of commit 983e5b4 with nothing beside it and HOME empty, on 8 cores, started on
+2026-12-26 at 01:03 UTC (`signoff run signoff/shelfbiquad.toml`, every bench at the five corners
+and its mismatch samples); the commits after it change documents, comments and records only.
 "Extracted" marks a bench that simulates the three conveyors from the drawn conveyor's
 extraction (Magic, capacitance only); every other cell is its schematic, with junction areas and
-estimated wire loads. No model exists yet. "All corners" are tt (1.2 V, 27 C), ss_cold (1.08 V,
+estimated wire loads; "model" marks a figure of the Verilog-A model. "All corners" are tt (1.2 V, 27 C), ss_cold (1.08 V,
 0 C), ss_hot (1.08 V, 70 C), ff_cold (1.32 V, 0 C) and ff_hot (1.32 V, 70 C). Rows marked open
 are in signoff/pending with their reasons.
 
@@ -113,11 +113,11 @@ of design note 11.7, drawn by scripts/plot_cal.py as `make demo` does), with the
 from the drawn conveyor's extraction and every other cell from its schematic: OUT and the code
 during the search, then the AC response of each mode at the held code 22.
 
-CI time: that run of `.ci/run` took 4264 s (71 minutes) on 8 cores and ended SIGNOFF PASS for the
+CI time: that run of `.ci/run` took 5087 s (85 minutes) on 8 cores and ended SIGNOFF PASS for the
 drawn conveyor and SIGNOFF OPEN for the whole IP (every failing row on the pending list; exit 0).
-The calibration bench's 15 runs (five corners, ten mismatch samples) and the two late-enable runs
-are most of it. The clone with nothing beside it was not run for this cut. A run on two cores has
-not been timed and would not fit in two hours.
+The calibration bench's 15 runs (five corners, ten mismatch samples), the two late-enable runs and
+the comparator's 15 runs are most of it. A run on two cores has not been timed and would not fit
+in two hours.
 
 ## 3. Pins
 

@@ -891,8 +891,8 @@ follow, lags the band-pass output by 0.54 degrees at 200 fF; the low-pass fit of
 by at most +1.3% up to 500 fF, since the load also pulls the fit down. Up to the specification's
 50 fF and twice it the code does not move.
 
-`make model-codes` (the model bench's cards of 2026-12-26 00:08 to 00:14 UTC and the cal bench's
-codes of the CI run of 2026-12-25 from 20:52 UTC, which are not the same run): the calibration
+`make model-codes` (the model bench's cards and the cal bench's codes of one CI run, on a clean
+clone of commit 983e5b4 from 2026-12-26 01:03 UTC; rerun on them at 02:33 UTC): the calibration
 on the model holds codes 13 (tt), 13 (ss_cold), 25 (ss_hot), 6 (ff_cold) and 14 (ff_hot), against
 the transistors' 22, 22, 38, 12 and 23; at those codes the model's low-pass fit reads 11.6 to
 13.4% under 20 kHz, while its node equations' fp lies within -0.8 to +1.3% of it. The logic
