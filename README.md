@@ -117,7 +117,9 @@ CI time: that run of `.ci/run` took 5087 s (85 minutes) on 8 cores and ended SIG
 drawn conveyor and SIGNOFF OPEN for the whole IP (every failing row on the pending list; exit 0).
 The calibration bench's 15 runs (five corners, ten mismatch samples), the two late-enable runs and
 the comparator's 15 runs are most of it. A run on two cores has not been timed and would not fit
-in two hours.
+in two hours. A second run of `.ci/run`, on a clean clone of commit fbf526f with ../shared beside
+it (so the locked limits were compared as well), started at 02:32 UTC, exited 0 after 4821 s with
+the same verdicts, and every figure of the sign-off's table equal to the first run's.
 
 ## 3. Pins
 
