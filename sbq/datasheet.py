@@ -4,6 +4,7 @@
 """Passband level of each mode and the output noise density, as the datasheet gives them."""
 
 import math
+import re
 
 import numpy as np
 
@@ -11,6 +12,17 @@ from sbq import measure
 
 # Where each mode's passband level is read, as multiples of fp
 PASSBAND_AT = {"lp": 0.1, "hp": 10.0, "ibp": 1.0, "br": 0.1, "ap": 0.1}
+
+
+def printed(text, name):
+    """The number printed once as 'NAME = number' in a log's text."""
+    values = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+    if len(values) != 1:
+        raise measure.MeasureError(f"{name} printed {len(values)} times, not once")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise measure.MeasureError(f"{name} = {values[0]} is not a number") from None
 
 
 def passband_db(mode, f, h, fp):

@@ -88,16 +88,6 @@ def noise(folder):
     return figures
 
 
-def _printed(text, name):
-    values = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
-    if len(values) != 1:
-        raise measure.MeasureError(f"{name} printed {len(values)} times, not once")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise measure.MeasureError(f"{name} = {values[0]} is not a number") from None
-
-
 def _excitation():
     """The calibration's excitation amplitude, from the cal bench itself."""
     path = Path(__file__).resolve().parent.parent / "benches" / "cal.py"
@@ -117,12 +107,12 @@ def decision_noise(folder):
     f_cin, v_cin = datasheet.read_density(folder / "decision_cin.dat")
     figures = decision.decision_figures(
         plate_diff_uv=decision.difference_uvrms(f_plate, v_plate),
-        plate_gain=_printed(text, "plate_gain"),
+        plate_gain=datasheet.printed(text, "plate_gain"),
         gate_diff_uv=decision.stored_uvrms(f_gate, v_gate),
-        gate_gain=_printed(text, "gate_gain"),
+        gate_gain=datasheet.printed(text, "gate_gain"),
         excitation_v=_excitation(),
-        cin_gain=_printed(text, "cin_gain"),
-        phase_per_pct=_printed(text, "phase_per_pct_rad"))
+        cin_gain=datasheet.printed(text, "cin_gain"),
+        phase_per_pct=datasheet.printed(text, "phase_per_pct_rad"))
     figures["dec_input_diff_uvrms"] = decision.difference_uvrms(f_cin, v_cin)
     return figures
 

@@ -8,7 +8,6 @@
 # cal/<corner>/ac_*.dat and command.log, noise/tt_temp_{27,70}/noise_density.dat.
 # Writes DOC_FOLDER/modes_tt.png and DOC_FOLDER/noise_tt.png, and prints the
 # passband level of each mode at each corner as a Markdown table.
-import re
 import sys
 from pathlib import Path
 
@@ -24,10 +23,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
 
 def printed(log, name):
-    values = re.findall(rf"^{name} = (\S+)$", Path(log).read_text(), re.M)
-    if len(values) != 1:
-        raise measure.MeasureError(f"{log}: {name} printed {len(values)} times")
-    return float(values[0])
+    return datasheet.printed(Path(log).read_text(), name)
 
 
 def plot_modes(cal, target):

@@ -95,3 +95,19 @@ def test_density_outside_the_sweep_is_refused():
     f, v = white(1e-6)
     with pytest.raises(MeasureError):
         datasheet.density_nv(f, v, 1e6)
+
+
+# ---- printed figures ------------------------------------------------------------
+
+def test_printed_figure_is_read_once():
+    assert datasheet.printed("code = 22\nfp_khz = 20.503\n", "fp_khz") == pytest.approx(20.503)
+    assert datasheet.printed("fp_khz = -20.503\n", "fp_khz") == pytest.approx(-20.503)
+
+
+def test_printed_twice_or_not_a_number_is_refused():
+    with pytest.raises(MeasureError):
+        datasheet.printed("fp_khz = 20.5\nfp_khz = 41.0\n", "fp_khz")
+    with pytest.raises(MeasureError):
+        datasheet.printed("fp_khz = nothing\n", "fp_khz")
+    with pytest.raises(MeasureError):
+        datasheet.printed("code = 22\n", "fp_khz")
